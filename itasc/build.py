@@ -1,0 +1,39 @@
+"""Build every cell's GDS and LEF into build/: python -m itasc.build [CELL ...]."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import cells, lef, template
+from .layout import LayoutError
+from .rules import RuleError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m itasc.build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--out", default=str(ROOT / "build"), help="build folder")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    try:
+        row = template.make()
+        names = args.cells or list(cells.GENERATORS)
+        for name in names:
+            if name not in cells.GENERATORS:
+                raise LayoutError(f"no generator for {name}")
+            gds = cells.GENERATORS[name](row).write(row, out / "gds" / f"{name}.gds")
+            text = lef.abstract(row, gds, ROOT / "cells" / f"{name}.cdl", name, f"build/gds/{name}.gds and cells/{name}.cdl")
+            (out / "lef").mkdir(parents=True, exist_ok=True)
+            (out / "lef" / f"{name}.lef").write_text(text)
+            print(f"built {name}: {row.sites(cells.GENERATORS[name](row).width)} sites")
+        (out / "lef" / "itasc_site.lef").write_text(lef.site(row, "itasc/template.py"))
+    except (RuleError, LayoutError, lef.LefError) as error:
+        print(f"itasc.build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

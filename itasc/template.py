@@ -1,0 +1,115 @@
+"""The ITASC row template, computed from the rule table. All lengths are integers in nm."""
+
+import math
+from dataclasses import dataclass
+
+from . import rules as rule_table
+
+ROW_HEIGHT_UM = 3.33
+SITE_NAME = "itasc_unit"
+SITE_WIDTH_UM = 0.48
+TRACK_Y0_UM = 0.185          # met1 track j sits at TRACK_Y0 + j * TRACK_PITCH
+TRACK_PITCH_UM = 0.37
+TRACKS = 9
+PIN_TRACKS = range(1, 8)     # tracks 0 and 8 lie under the rails
+COLUMN_X0_UM = 0.24          # li1 and met2 column i sits at COLUMN_X0 + i * SITE_WIDTH
+LEAST_WIDTH_UM = 0.42        # the combined models have no bin below this (DR11)
+WIDEST_PFET_UM = 1.0         # widest pfet finger that the n-well must hold
+TAP_CONTACTS = 2             # licons in each tap of the tap cell
+
+LATCHUP_DISTANCE_UM = 15.0   # Magic's LU.2 and LU.3
+WIDEST_CELL_SITES = 10       # margin for the widest cell planned, 4.8 um
+
+
+def up(value, grid):
+    return -(-value // grid) * grid
+
+
+def half(space, grid):
+    """Least distance from a cell's side or edge that keeps a mirrored neighbour clear."""
+    return up(-(-space // 2), grid)
+
+
+@dataclass(frozen=True)
+class Template:
+    rules: rule_table.Rules
+    height: int
+    site: int
+    track_y: tuple
+    column_x0: int
+    least_width: int
+    widest_pfet: int
+    rail_width: int
+    li1_rail_width: int
+    diff_margin: int
+    poly_margin: int
+    li1_margin: int
+    npc_margin: int
+    gate_bottom: int         # lowest n-diffusion edge under a gate
+    gate_top: int            # highest p-diffusion edge under a gate
+    nwell_y: int             # the library's n-well edge
+    implant_y: int           # the library's nsdm/psdm edge
+    ndiff_top: int           # highest n-diffusion edge
+    pdiff_bottom: int        # lowest p-diffusion edge
+    nwell_top: int
+    nwell_overhang: int
+    tap_pitch: int
+
+    def __getitem__(self, name):
+        return self.rules[name]
+
+    def layer(self, name):
+        return self.rules.layer(name)
+
+    def columns(self, width):
+        return [self.column_x0 + i * self.site for i in range(width // self.site)]
+
+    def pin_points(self, width):
+        return [(x, self.track_y[j]) for x in self.columns(width) for j in PIN_TRACKS]
+
+    def sites(self, needed):
+        return max(1, -(-needed // self.site))
+
+    def snap(self, value):
+        return round(value / self.rules.grid_nm) * self.rules.grid_nm
+
+
+def make(rules=None):
+    rules = rules or rule_table.load()
+    grid = rules.grid_nm
+
+    def nm(um):
+        return round(um * 1000)
+
+    height, site = nm(ROW_HEIGHT_UM), nm(SITE_WIDTH_UM)
+    diff_margin = half(rules["diff.space"], grid)
+    poly_margin = half(rules["poly.space"], grid)
+    gate_bottom = max(diff_margin, poly_margin + rules["poly.extend_gate"])
+    gate_top = height - gate_bottom
+    widest_pfet = nm(WIDEST_PFET_UM)
+
+    # The n-well edge sits as low as the widest pfet allows, which leaves the trees the most room.
+    nwell_y = gate_top - widest_pfet - rules["nwell.enclose_pdiff"]
+    ntap_top = height - diff_margin
+    nwell_top = max(gate_top + rules["nwell.enclose_pdiff"], ntap_top + rules["nwell.enclose_ntap"])
+    nwell_overhang = max(0, max(rules["nwell.enclose_pdiff"], rules["nwell.enclose_ntap"]) - diff_margin)
+
+    # Every cell must be within the latch-up distance of a tap on one side or the other.
+    tap_half = site // 2
+    span = 2 * (nm(LATCHUP_DISTANCE_UM) - tap_half) - WIDEST_CELL_SITES * site
+    tap_pitch = span // site * site
+
+    return Template(
+        rules=rules, height=height, site=site,
+        track_y=tuple(nm(TRACK_Y0_UM) + j * nm(TRACK_PITCH_UM) for j in range(TRACKS)),
+        column_x0=nm(COLUMN_X0_UM), least_width=nm(LEAST_WIDTH_UM), widest_pfet=widest_pfet,
+        rail_width=rules["met1.rail_width"],
+        li1_rail_width=max(rules["li1.width"], rules["mcon.size"] + 2 * rules["mcon.li1_enclose"]),
+        diff_margin=diff_margin, poly_margin=poly_margin,
+        li1_margin=half(rules["li1.space"], grid), npc_margin=half(rules["npc.space"], grid),
+        gate_bottom=gate_bottom, gate_top=gate_top,
+        nwell_y=nwell_y, implant_y=nwell_y,
+        ndiff_top=nwell_y - rules["nwell.space_ndiff"],
+        pdiff_bottom=nwell_y + rules["nwell.enclose_pdiff"],
+        nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_pitch=tap_pitch,
+    )

@@ -1,0 +1,44 @@
+# ITASC
+
+ITASC is a static DCVS (differential cascode voltage-switch) standard-cell library for the SkyWater SKY130
+process (sky130A). Each logic cell takes its inputs as complementary pairs and gives its outputs as pairs,
+on a row of 3.33 um with its own site, `itasc_unit` (0.48 by 3.33 um). An 8-bit carry look-ahead adder,
+placed and routed with OpenROAD, is the library's proof block.
+
+## Build and test
+
+On a fresh machine, from the repository's root:
+
+```
+make         # Python environment in build/venv, then every cell's GDS and LEF in build/
+make test    # pytest, then sign-off
+```
+
+`make lef` copies the LEF just built over the committed files in `lef/`, which sign-off compares with a
+fresh build.
+
+## Tools
+
+The build needs Python 3.11 or newer with `venv`, and the packages in `requirements.txt` (gdstk, numpy,
+klayout and pytest), which `make` installs. The kit is read from `$PDK_ROOT` (default `/opt/pdk`).
+
+Sign-off is the machine's `signoff` command, which the project needs along with Magic, Netgen, KLayout and
+ngspice. `make test` runs `signoff run signoff/itasc.toml` and passes only when that command exits 0 and its
+last line starts with SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. Until
+the library is complete, everything that is not met yet has a row in `signoff/pending`, and sign-off says
+SIGNOFF OPEN.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `itasc/rules.py` | layers and design rules, each with its rule's name in the kit's deck |
+| `itasc/template.py` | the row template computed from the rules: tracks, rails, well and implant edges, tap pitch |
+| `itasc/cells.py` | the cell generators |
+| `itasc/lef.py`, `itasc/build.py` | LEF written from the drawn GDS, and the build |
+| `itasc/gate.py` | the verdict gate around `signoff run` |
+| `cells/` | CDL schematics, written apart from the layout |
+| `lef/` | generated LEF, committed |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest |
