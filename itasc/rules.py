@@ -126,21 +126,15 @@ class RuleError(ValueError):
 class Rules:
     """The checked table. Lengths are integers in nm on the kit's grid; areas are nm2."""
 
-    def __init__(self, kit, grid, layers, rules):
-        self.kit, self.grid, self.layers, self.rules = kit, grid, layers, rules
+    def __init__(self, kit, grid, layers, values, sources):
+        self.kit, self.layers, self.values, self.sources = kit, dict(layers), values, sources
         self.grid_nm = round(grid * 1000)
 
     def __getitem__(self, name):
-        return self.rules[name]
+        return self.values[name]
 
     def layer(self, name):
         return self.layers[name]
-
-    def deck_name(self, name):
-        return RULES_SOURCE_NAMES.get(name, "")
-
-
-RULES_SOURCE_NAMES = {name: entry[1] for name, entry in RULES.items()}
 
 
 def _number(name, entry):
@@ -167,7 +161,7 @@ def check(kit, grid, layers, table, needed=None):
         raise RuleError(f"grid {grid!r} is not a whole number of nm")
     for name in needed or RULES:
         if name not in table:
-            raise RuleError(f"rule {name} ({RULES_SOURCE_NAMES.get(name, 'no deck name')}) is missing from the table")
+            raise RuleError(f"rule {name} ({RULES[name][1] if name in RULES else 'no deck name'}) is missing from the table")
     values = {}
     for name, entry in table.items():
         value = _number(name, entry)
@@ -181,7 +175,7 @@ def check(kit, grid, layers, table, needed=None):
     for name, pair in layers.items():
         if not (isinstance(pair, tuple) and len(pair) == 2 and all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 65536 for n in pair)):
             raise RuleError(f"layer {name}: {pair!r} is no (layer, datatype) pair")
-    return Rules(kit, grid, dict(layers), values)
+    return Rules(kit, grid, layers, values, {name: entry[1] for name, entry in table.items()})
 
 
 def load(path=None):

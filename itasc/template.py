@@ -94,7 +94,8 @@ def make(rules=None):
     nwell_top = max(gate_top + rules["nwell.enclose_pdiff"], ntap_top + rules["nwell.enclose_ntap"])
     nwell_overhang = max(0, max(rules["nwell.enclose_pdiff"], rules["nwell.enclose_ntap"]) - diff_margin)
 
-    # Every cell must be within the latch-up distance of a tap on one side or the other.
+    # Half a pitch, the tap's half-width and half the widest cell must stay within the latch-up distance,
+    # so a diffusion anywhere in a cell that straddles the midpoint between two taps is still covered.
     tap_half = site // 2
     span = 2 * (nm(LATCHUP_DISTANCE_UM) - tap_half) - WIDEST_CELL_SITES * site
     tap_pitch = span // site * site
@@ -113,3 +114,21 @@ def make(rules=None):
         pdiff_bottom=nwell_y + rules["nwell.enclose_pdiff"],
         nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_pitch=tap_pitch,
     )
+
+
+def describe(template):
+    """The template's figures in um, one a line."""
+    t = template
+    rows = [("row height", t.height), ("site width", t.site), ("met1 rail width", t.rail_width),
+            ("lowest n-diffusion under a gate", t.gate_bottom), ("highest n-diffusion", t.ndiff_top),
+            ("n-well and implant edge", t.nwell_y), ("lowest p-diffusion", t.pdiff_bottom),
+            ("highest p-diffusion under a gate", t.gate_top), ("n-well top", t.nwell_top),
+            ("n-well overhang at the sides", t.nwell_overhang), ("least drawn width", t.least_width),
+            ("widest pfet finger", t.widest_pfet), ("tap pitch", t.tap_pitch)]
+    lines = [f"{name:34} {value / 1000:8.3f}" for name, value in rows]
+    lines.append(f"{'met1 tracks':34} " + " ".join(f"{y / 1000:.3f}" for y in t.track_y))
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(describe(make()))
