@@ -30,7 +30,9 @@ def poly_contact(drawing, template, gate, low, high):
         raise LayoutError(f"{drawing.name}: no pin track between {low} and {high} nm for the poly contact")
     y = min(tracks, key=lambda y: abs(2 * y - low - high))
     size = t["licon.size"]
-    left = max(t.npc_margin + t["npc.enclose_licon"], gate[0] - size)
+    left = max(t.npc_margin + t["npc.enclose_licon"], t.poly_margin + t["licon.poly_enclose"], gate[0] - size)
+    if left - t["licon.poly_enclose"] > gate[0]:
+        raise LayoutError(f"{drawing.name}: the poly contact's pad can't reach the gate and keep its margins")
     bottom, top = centred(y, size, grid)
     licon = drawing.box("licon1", left, bottom, left + size, top)
     drawing.box("poly", left - t["licon.poly_enclose"], bottom - t["licon.poly_enclose_end"],
@@ -58,13 +60,19 @@ def inv_1(template):
     drawing = Drawing("itasc_inv_1", width, t.height)
     frame(drawing, t)
 
-    gate_left = (width - t["poly.width"]) // 2 // t.rules.grid_nm * t.rules.grid_nm
-    gate = (gate_left, gate_left + t["poly.width"])
-    source_x = gate[0] - t["licon.space_gate"] - t["licon.size"]
-    drain_x = gate[1] + t["licon.space_gate"]
-    diff_x = (source_x - t["licon.diff_enclose"], drain_x + t["licon.size"] + t["licon.diff_enclose"])
-    if diff_x[0] < t.diff_margin or width - diff_x[1] < t.diff_margin:
-        raise LayoutError("itasc_inv_1: diffusion is too close to the cell's side")
+    # The gate starts centred and moves by the least step that puts Y's licons over a column.
+    grid = t.rules.grid_nm
+    centre = (width - t["poly.width"]) // 2 // grid * grid
+    for shift in sorted(range(-width, width + 1, grid), key=abs):
+        gate = (centre + shift, centre + shift + t["poly.width"])
+        source_x = gate[0] - t["licon.space_gate"] - t["licon.size"]
+        drain_x = gate[1] + t["licon.space_gate"]
+        diff_x = (source_x - t["licon.diff_enclose"], drain_x + t["licon.size"] + t["licon.diff_enclose"])
+        if diff_x[0] >= t.diff_margin and width - diff_x[1] >= t.diff_margin and \
+                any(drain_x <= x <= drain_x + t["licon.size"] for x in t.columns(width)):
+            break
+    else:
+        raise LayoutError("itasc_inv_1: no gate position keeps the diffusion margins and puts Y on a column")
 
     # devices
     ndiff = (t.gate_bottom, t.gate_bottom + wn)
@@ -97,6 +105,8 @@ def inv_1(template):
                          pdiff[0] - t["licon.poly_space_pdiff"] - size // 2)
     column = max(x for x in t.columns(width) if x <= licon[0] + size // 2)
     a_pin = (min(licon[0] - li_end, column - t["li1.width"] // 2), licon[1] - li_end, licon[2], licon[3] + li_end)
+    if a_pin[0] < t.li1_margin or y_pin[0] - a_pin[2] < t["li1.space"]:
+        raise LayoutError("itasc_inv_1: the A pad can't keep its li1 spacing")
     drawing.pin("li1", "A", a_pin, at=covers(drawing, t, a_pin, "A"))
     return drawing
 

@@ -1,6 +1,6 @@
 """Layers and design rules for the ITASC cells, in um, each with its rule's name in the kit's deck."""
 
-import importlib.util
+import ast
 import math
 import os
 from pathlib import Path
@@ -74,7 +74,7 @@ RULES = {
     "licon.space_npc": (0.09, "licon.4", "diffusion licon spacing to npc"),
 
     # npc
-    "npc.enclose_licon": (0.1, "licon.15", "npc enclosure of poly licon"),
+    "npc.enclose_licon": (0.1, "NPC", "npc enclosure of poly licon, as Magic's GDS output grows NPC around a poly contact"),
     "npc.width": (0.27, "npc.1", "least npc width"),
     "npc.space": (0.27, "npc.2", "npc spacing"),
 
@@ -117,6 +117,7 @@ RULES = {
 }
 
 AREAS = {"tap.area", "li1.area", "met1.area"}
+MAY_BE_ZERO = {"mcon.li1_enclose"}
 
 
 class RuleError(ValueError):
@@ -126,9 +127,8 @@ class RuleError(ValueError):
 class Rules:
     """The checked table. Lengths are integers in nm on the kit's grid; areas are nm2."""
 
-    def __init__(self, kit, grid, layers, values, sources):
-        self.kit, self.layers, self.values, self.sources = kit, dict(layers), values, sources
-        self.grid_nm = round(grid * 1000)
+    def __init__(self, kit, grid_nm, layers, values, sources):
+        self.kit, self.grid_nm, self.layers, self.values, self.sources = kit, grid_nm, dict(layers), values, sources
 
     def __getitem__(self, name):
         return self.values[name]
@@ -141,27 +141,32 @@ def _number(name, entry):
     if not isinstance(entry, tuple) or len(entry) != 3:
         raise RuleError(f"rule {name}: expected (value, deck rule, meaning), got {entry!r}")
     value, deck_rule, _ = entry
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RuleError(f"rule {name} ({deck_rule}): value {value!r} is not a number")
     if not isinstance(deck_rule, str) or not deck_rule.strip():
         raise RuleError(f"rule {name}: names no rule of the kit's deck")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"rule {name} ({deck_rule}): value {value!r} is not a number")
     if value < 0:
         raise RuleError(f"rule {name} ({deck_rule}): value {value} is negative")
+    if value == 0 and name not in MAY_BE_ZERO:
+        raise RuleError(f"rule {name} ({deck_rule}): value is zero")
     return value
 
 
-def check(kit, grid, layers, table, needed=None):
+def check(kit, grid, layers, table, needed=RULES, needed_layers=LAYERS):
     """Check a table and return it as Rules. Every problem names the rule."""
     if not os.environ.get("PDK_ROOT"):
         raise RuleError("PDK_ROOT is not set, so the kit can't be found")
     if not isinstance(kit, str) or not (Path(os.environ["PDK_ROOT"]) / kit / "libs.tech").is_dir():
         raise RuleError(f"kit {kit!r} is not under {os.environ['PDK_ROOT']}")
+    if isinstance(grid, bool) or not isinstance(grid, (int, float)) or not math.isfinite(grid):
+        raise RuleError(f"grid {grid!r} is not a number")
     grid_nm = round(grid * 1000)
     if grid_nm <= 0 or abs(grid * 1000 - grid_nm) > 1e-6:
         raise RuleError(f"grid {grid!r} is not a whole number of nm")
-    for name in needed or RULES:
+
+    for name in needed:
         if name not in table:
-            raise RuleError(f"rule {name} ({RULES[name][1] if name in RULES else 'no deck name'}) is missing from the table")
+            raise RuleError(f"rule {name} ({needed[name][1]}) is missing from the table")
     values = {}
     for name, entry in table.items():
         value = _number(name, entry)
@@ -172,21 +177,43 @@ def check(kit, grid, layers, table, needed=None):
         if abs(nm - round(nm)) > 1e-6 or round(nm) % grid_nm:
             raise RuleError(f"rule {name} ({entry[1]}): value {value} is off the {grid_nm} nm grid")
         values[name] = round(nm)
+
+    for name in needed_layers:
+        if name not in layers:
+            raise RuleError(f"layer {name} is missing from the table")
     for name, pair in layers.items():
         if not (isinstance(pair, tuple) and len(pair) == 2 and all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 65536 for n in pair)):
             raise RuleError(f"layer {name}: {pair!r} is no (layer, datatype) pair")
-    return Rules(kit, grid, layers, values, {name: entry[1] for name, entry in table.items()})
+    return Rules(kit, grid_nm, layers, values, {name: entry[1] for name, entry in table.items()})
+
+
+def _twice(source, path):
+    """A rule or layer given twice would silently keep its last value."""
+    for node in ast.walk(ast.parse(source, str(path))):
+        if isinstance(node, ast.Assign) and isinstance(node.value, ast.Dict):
+            keys = [key.value for key in node.value.keys if isinstance(key, ast.Constant)]
+            if twice := sorted({key for key in keys if keys.count(key) > 1}):
+                raise RuleError(f"{path}: rule {twice[0]} is given twice")
 
 
 def load(path=None):
     """The table in this file, or in a copy of it at path."""
     if path is None:
         return check(KIT, GRID, LAYERS, RULES)
-    spec = importlib.util.spec_from_file_location(f"itasc_rules_{abs(hash(str(path)))}", path)
-    module = importlib.util.module_from_spec(spec)
     try:
-        spec.loader.exec_module(module)
+        source = Path(path).read_text()
+        _twice(source, path)
+        namespace = {"__name__": "itasc_rules_copy", "__file__": str(path)}
+        exec(compile(source, str(path), "exec"), namespace)
+    except RuleError:
+        raise
+    except OSError as error:
+        raise RuleError(f"{path}: the table can't be read ({error.strerror})") from None
     except SyntaxError as error:
-        raise RuleError(f"{path}: the table can't be read, line {error.lineno}: {error.msg}") from None
-    return check(getattr(module, "KIT", None), getattr(module, "GRID", GRID), getattr(module, "LAYERS", {}),
-                 getattr(module, "RULES", {}), needed=RULES)
+        raise RuleError(f"{path}: the table can't be read, line {error.lineno} ({error.msg}): {(error.text or '').strip()}") from None
+    except Exception as error:
+        frame = error.__traceback__.tb_next if error.__traceback__ else None
+        line = frame.tb_lineno if frame else 0
+        text = source.splitlines()[line - 1].strip() if 0 < line <= len(source.splitlines()) else ""
+        raise RuleError(f"{path}: the table can't be read, line {line} ({type(error).__name__}: {error}): {text}") from None
+    return check(namespace.get("KIT"), namespace.get("GRID", GRID), namespace.get("LAYERS", {}), namespace.get("RULES", {}))

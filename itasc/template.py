@@ -100,9 +100,23 @@ def make(rules=None):
     span = 2 * (nm(LATCHUP_DISTANCE_UM) - tap_half) - WIDEST_CELL_SITES * site
     tap_pitch = span // site * site
 
+    track_y = tuple(nm(TRACK_Y0_UM) + j * nm(TRACK_PITCH_UM) for j in range(TRACKS))
+    rail_edge = -(-rules["met1.rail_width"] // 2)
+    wire_edge = track_y[min(PIN_TRACKS)] - rules["met1.width"] // 2
+    if rail_edge + rules["met1.space"] > wire_edge:
+        raise rule_table.RuleError(f"rule met1.rail_width (m1.1): a {rules['met1.rail_width']} nm rail leaves no met1 spacing "
+                                   f"to a least-width wire on pin track {min(PIN_TRACKS)}")
+    ndiff_top = nwell_y - rules["nwell.space_ndiff"]
+    pdiff_bottom = nwell_y + rules["nwell.enclose_pdiff"]
+    if ndiff_top - gate_bottom < nm(LEAST_WIDTH_UM):
+        raise rule_table.RuleError("rule nwell.space_ndiff (difftap.9): the row leaves no room for a least-width nfet")
+    if ndiff_top + rules["implant.enclose_diff"] > nwell_y or pdiff_bottom - rules["implant.enclose_diff"] < nwell_y:
+        raise rule_table.RuleError("rule implant.enclose_diff (nsd.5a): the implant edge can't sit at the n-well edge")
+    if nwell_top - nwell_y < rules["nwell.width"]:
+        raise rule_table.RuleError("rule nwell.width (nwell.1): the n-well is too narrow")
+
     return Template(
-        rules=rules, height=height, site=site,
-        track_y=tuple(nm(TRACK_Y0_UM) + j * nm(TRACK_PITCH_UM) for j in range(TRACKS)),
+        rules=rules, height=height, site=site, track_y=track_y,
         column_x0=nm(COLUMN_X0_UM), least_width=nm(LEAST_WIDTH_UM), widest_pfet=widest_pfet,
         rail_width=rules["met1.rail_width"],
         li1_rail_width=max(rules["li1.width"], rules["mcon.size"] + 2 * rules["mcon.li1_enclose"]),
@@ -110,8 +124,7 @@ def make(rules=None):
         li1_margin=half(rules["li1.space"], grid), npc_margin=half(rules["npc.space"], grid),
         gate_bottom=gate_bottom, gate_top=gate_top,
         nwell_y=nwell_y, implant_y=nwell_y,
-        ndiff_top=nwell_y - rules["nwell.space_ndiff"],
-        pdiff_bottom=nwell_y + rules["nwell.enclose_pdiff"],
+        ndiff_top=ndiff_top, pdiff_bottom=pdiff_bottom,
         nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_pitch=tap_pitch,
     )
 

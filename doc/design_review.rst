@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of the library went through one design review before any design work, and each of its findings
+(DR1 to DR11) has a row below. A second design review added cases read from the plan and the
+specification without simulation, and so far only its case 1 is in. Where the test or run that covers a
+row is not built yet, the row says so and names the ``plan:`` row of ``signoff/pending`` that stands for
+it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1, pull-ups at least width
+     - At sf, 1.62 V, with 0.84 um trees, 0.42 um pull-ups and 5 fF loads, the xor3 flipped in 480 to
+       531 ps and the xor2 in 397 ps at -40 C, against a limit of 400 ps. Wider trees were slower. Wider
+       pull-ups helped (xor3 at 355 ps with 1.0 um).
+     - High
+     - Each cell's pull-ups are sized from its own sweep at -40 C and 125 C on the extracted netlist. The
+       binding flip limit is 600 ps, and 400 ps is a stretch row. A planted fault widens the xor2 pull-ups
+       until the cell fails at both temperatures.
+     - The flip bench on the four DCVS cells, and the planted fault. Not built yet (``plan:bench:flip``,
+       ``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The ``itasc:spec:flip_*`` rows are
+       pending.
+   * - DR2, s2d skew
+     - An inverter chain in the s2d gives 43 to 65 ps of skew at tt and 62 to 91 ps at ss, against 30 ps.
+       The early rail hands the next xor2 a pair with A = A_N = 1 for about 100 ps.
+     - High
+     - Matched paths to both rails of the s2d. The skew is reported, and a stretch row holds it to 30 ps.
+     - The skew bench and the chain bench. Not built yet (``plan:cell:itasc_s2d_1``,
+       ``plan:bench:skew``, ``plan:bench:chain``, ``plan:spec:skew_s2d``).
+   * - DR3, logic check of the block within the CI budget
+     - Sampling the 17 inputs of the block over 300 moves of about 6.5 s takes 33 min a corner, which is
+       past the tool's limit of 30 min.
+     - High
+     - The block's ``[[cell]]`` gives about 20 vectors. The shmoo and the Yosys adder run outside CI.
+     - Not built yet (``plan:block:cla8``, with the budget under ``plan:doc:budget``). ``.ci/run``
+       already prints its wall time.
+   * - DR4, flow edits to the netlist
+     - The flow added 28 tie cells, buffers on the 17 inputs and 9 outputs, and repair buffers on one rail
+       of a pair.
+     - High
+     - The netlist is taken as synthesised, with ``DONT_BUFFER_PORTS=1``, ``GPL_TIMING_DRIVEN=0``,
+       ``SKIP_REPAIR_TIE_FANOUT=1``, ``SKIP_INCREMENTAL_REPAIR=1``, ``SKIP_CTS_REPAIR_TIMING=1`` and
+       ``dont_touch`` on every instance and net.
+     - A comparison of the routed netlist, and lvs on the block. Not built yet
+       (``plan:platform:itasc``, ``plan:block:carry4``, ``plan:block:cla8``).
+   * - DR5, verdict gate
+     - A gate that failed only on SIGNOFF FAIL or SIGNOFF ERROR would pass a sign-off that was killed,
+       absent or crashed.
+     - High
+     - The gate passes only on exit 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN.
+     - Built. ``itasc/gate.py`` runs in ``make test``, and ``tests/test_gate.py`` covers it. Stand-ins
+       that are killed by SIGTERM or SIGKILL, are absent, time out, or print SIGNOFF PARTIAL, SIGNOFF
+       FAIL, a traceback, nothing, or SIGNOFF OPEN with a non-zero exit all fail. SIGNOFF OPEN and
+       SIGNOFF PASS with exit 0 pass.
+   * - DR6, pending rows for parts not built
+     - A pending row for a part that is not built (such as ``itasc:drc:itasc_dyn_*``) covers nothing that
+       fails, and sign-off then fails the run.
+     - High
+     - Rows under ``itasc:`` cover only items that exist and fail. Parts not built yet stand under
+       ``plan:``.
+     - Built. ``signoff/pending`` is laid out this way. Every CI run of ``signoff run`` reads it, and
+       ``.ci/run`` prints it.
+   * - DR7, carry vectors off the longest path
+     - The carry vectors aimed at CI to CO, which is two ao21 levels, while A0 to S7 is eight DCVS levels.
+       The worst-case figure and the shmoo would have been 0.3 to 0.8 ns short at tt.
+     - Medium
+     - Vectors come from OpenSTA's critical paths, plus A0 and B0 toggles with P1 to P7 at 1.
+     - Not built yet (``plan:test:adder_vectors``, ``plan:bench:adder``).
+   * - DR8, pair skew not in Liberty
+     - DCVS output pairs are skewed by 120 to 190 ps. An xor2 driven by an xor2 was 33% slower in context
+       (192 against 145 ps at tt), and static timing would understate the block by about 0.4 ns.
+     - Medium
+     - The block's worst delay comes from the extracted run, with static timing beside it. The datasheets
+       give the chain delay.
+     - Not built yet (``plan:bench:chain``, ``plan:study:static_timing``, ``plan:view:datasheets``).
+   * - DR9, time of the quiescent reading
+     - At sf and 125 C the xor3 drew 123 nA 2.5 ns after a flip and 5 nA at DC, because its stack nodes
+       settle through leakage over about 100 ns.
+     - Medium
+     - Quiescent current is the DC operating point in each legal state.
+     - Not built yet (``plan:bench:quiescent``). The ``itasc:spec:quiescent_*`` rows are pending.
+   * - DR10, pair pins on adjacent tracks
+     - Pair pins at one x on adjacent met1 tracks cannot both reach met2. The tracks are 0.37 um apart
+       and the met1 pad of via1 is 0.26 um tall, which leaves 0.11 um where met1 needs 0.14 um.
+     - Medium
+     - Both pins of a pair sit on one met1 track, one site (0.48 um) apart.
+     - A test over every LEF pair, which waits for the first dual-rail cell. Not built yet
+       (``plan:test:pin_pairs``). The pin access points of the row template (``itasc/template.py``) are
+       on those tracks.
+   * - DR11, no model below 0.42 um
+     - The deck allows a 0.36 um nfet in standard cells, but the combined models have no bin below
+       0.42 um, and ngspice stops with "could not find a valid modelname".
+     - Not rated (found while planning)
+     - The least drawn width is 0.42 um (``LEAST_WIDTH_UM`` in ``itasc/template.py``), and the inv_1
+       generator refuses a narrower device.
+     - ``tests/test_cells.py`` (a 0.40 um device is refused and a 0.42 um device is drawn). Later, the
+       characterisation of every cell (``plan:characteriser``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 1, miswired complement pin
+     - One complement pin in the adder is miswired, and the design still passes the exhaustive test, the
+       netlist comparison and LVS.
+     - High (not given by that review)
+     - Every dual-rail Verilog model drives X and X_N to x whenever an input pair is not complementary,
+       and ``make adder-test`` fails on x. A planted fault miswires only one complement pin.
+     - Nothing is simulated, because the proof block is not built. Pending rows are
+       ``plan:model:pair_x`` and ``plan:fault:adder_complement_pin``.
+
+As an example of case 1, take the S6 xor2 with C6 on B but C5_N in place of C6_N on B_N. A model that
+computes X = A ^ B and X_N = ~X never reads B_N, so all 2^17 Icarus cases pass. The routed-netlist
+comparison and LVS both compare against the same ``cla8.v``, so they pass too. With A5 = B5 = 1 and
+C5 = 0, C6 is 1 and the cell sees B = B_N = 1. Both trees then conduct, S6 is invalid and static current
+flows, and the 20 or so transistor-level moves need not include a case with C5 different from C6. The
+planted A/A_N swap changes the true pin, so it does not expose this fault. We rate the case high
+because the adder could pass every planned check with a miswired pair.
