@@ -14,7 +14,8 @@ make         # Python environment in build/venv, then every cell's GDS and LEF i
 make test    # pytest, then sign-off
 ```
 
-`make lef` copies the LEF just built over the committed files in `lef/`, which sign-off compares with a
+`build/venv/bin/python -m itasc.template` prints the row template as the rule table now sets it (rails,
+well and implant edges, met1 tracks and the tap pitch). `make lef` copies the LEF just built over the committed files in `lef/`, which sign-off compares with a
 fresh build.
 
 ## Tools
