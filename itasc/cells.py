@@ -36,16 +36,15 @@ def poly_contact(drawing, template, gate, low, high):
     bottom, top = centred(y, size, grid)
     licon = drawing.box("licon1", left, bottom, left + size, top)
     drawing.box("poly", left - t["licon.poly_enclose"], bottom - t["licon.poly_enclose_end"],
-                max(gate[0], left + size + t["licon.poly_enclose"]), top + t["licon.poly_enclose_end"])
+                left + size + t["licon.poly_enclose"], top + t["licon.poly_enclose_end"])
     grow = t["npc.enclose_licon"]
     drawing.box("npc", left - grow, bottom - grow, left + size + grow, top + grow)
     return licon
 
 
 def diffusion_column(drawing, template, x, low, high, what):
-    """A column of licons between low and high (bounds of the licons), at x; returns the licons."""
-    boxes = [drawing.box("licon1", x, y0, x + template["licon.size"], y1) for y0, y1 in contacts(template.rules, low, high, what)]
-    return boxes
+    """A column of licons at x, within low and high; returns their boxes."""
+    return [drawing.box("licon1", x, y0, x + template["licon.size"], y1) for y0, y1 in contacts(template.rules, low, high, what)]
 
 
 def inv_1(template):
