@@ -127,8 +127,8 @@ class RuleError(ValueError):
 class Rules:
     """The checked table. Lengths are integers in nm on the kit's grid; areas are nm2."""
 
-    def __init__(self, kit, grid_nm, layers, values, sources):
-        self.kit, self.grid_nm, self.layers, self.values, self.sources = kit, grid_nm, dict(layers), values, sources
+    def __init__(self, kit, grid_nm, layers, values):
+        self.kit, self.grid_nm, self.layers, self.values = kit, grid_nm, dict(layers), values
 
     def __getitem__(self, name):
         return self.values[name]
@@ -184,7 +184,7 @@ def check(kit, grid, layers, table, needed=RULES, needed_layers=LAYERS):
     for name, pair in layers.items():
         if not (isinstance(pair, tuple) and len(pair) == 2 and all(isinstance(n, int) and not isinstance(n, bool) and 0 <= n < 65536 for n in pair)):
             raise RuleError(f"layer {name}: {pair!r} is no (layer, datatype) pair")
-    return Rules(kit, grid_nm, layers, values, {name: entry[1] for name, entry in table.items()})
+    return Rules(kit, grid_nm, layers, values)
 
 
 def _twice(source, path):
@@ -193,7 +193,7 @@ def _twice(source, path):
         if isinstance(node, ast.Assign) and isinstance(node.value, ast.Dict):
             keys = [key.value for key in node.value.keys if isinstance(key, ast.Constant)]
             if twice := sorted({key for key in keys if keys.count(key) > 1}):
-                raise RuleError(f"{path}: rule {twice[0]} is given twice")
+                raise RuleError(f"{path}: {twice[0]} is given twice")
 
 
 def load(path=None):

@@ -146,23 +146,20 @@ def test_broken_syntax_is_refused_with_its_line(table_copy):
         rules.load(path)
 
 
-def test_entry_without_meaning_is_refused(table_copy):
-    entry = '"poly.space": (0.21, "poly.2", "poly spacing"),'
-    path = table_copy(lambda text: replace_once(text, entry, '"poly.space": (0.21, "poly.2"),'))
-    with pytest.raises(RuleError, match=r"rule poly\.space: expected \(value, deck rule, meaning\)"):
-        rules.load(path)
+POLY_SPACE = '"poly.space": (0.21, "poly.2", "poly spacing"),'
 
 
-def test_entry_without_deck_rule_is_refused(table_copy):
-    entry = '"poly.space": (0.21, "poly.2", "poly spacing"),'
-    path = table_copy(lambda text: replace_once(text, entry, '"poly.space": (0.21, " ", "poly spacing"),'))
-    with pytest.raises(RuleError, match=r"rule poly\.space: names no rule of the kit's deck"):
-        rules.load(path)
-
-
-def test_grid_of_a_fraction_of_a_nm_is_refused(table_copy):
-    path = table_copy(lambda text: replace_once(text, "GRID = 0.005", "GRID = 0.0025"))
-    with pytest.raises(RuleError, match=r"grid 0\.0025 is not a whole number of nm"):
+@pytest.mark.parametrize("old, new, message", [
+    (POLY_SPACE, '"poly.space": (0.21, "poly.2"),', r"rule poly\.space: expected \(value, deck rule, meaning\)"),
+    (POLY_SPACE, '"poly.space": (0.21, " ", "poly spacing"),', r"rule poly\.space: names no rule of the kit's deck"),
+    ("GRID = 0.005", "GRID = 0.0025", r"grid 0\.0025 is not a whole number of nm"),
+    ("GRID = 0.005", 'GRID = "0.005"', "grid"),
+    ('    "licon1": (66, 44),\n', "", "licon1"),
+    ('"licon.size": (0.17, "licon.1",', '"licon.size": (0.17, licon.1,', "licon"),
+])
+def test_incomplete_or_garbled_table_is_refused(table_copy, old, new, message):
+    path = table_copy(lambda text: replace_once(text, old, new))
+    with pytest.raises(RuleError, match=message):
         rules.load(path)
 
 
@@ -175,27 +172,6 @@ def test_layer_pair_limits(table_copy, pair, good):
     else:
         with pytest.raises(RuleError, match=r"layer poly: "):
             rules.load(path)
-
-
-# Listed misses
-
-def test_missing_layer_is_refused(table_copy):
-    path = table_copy(lambda text: replace_once(text, '    "licon1": (66, 44),\n', ""))
-    with pytest.raises(RuleError, match="licon1"):
-        rules.load(path)
-
-
-def test_quoted_grid_is_refused(table_copy):
-    path = table_copy(lambda text: replace_once(text, "GRID = 0.005", 'GRID = "0.005"'))
-    with pytest.raises(RuleError, match="grid"):
-        rules.load(path)
-
-
-def test_unquoted_deck_rule_is_refused(table_copy):
-    entry = '"licon.size": (0.17, "licon.1",'
-    path = table_copy(lambda text: replace_once(text, entry, '"licon.size": (0.17, licon.1,'))
-    with pytest.raises(RuleError, match=r"licon"):
-        rules.load(path)
 
 
 def test_missing_table_file_is_refused(tmp_path):
