@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 include mk/ci.mk
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan of the library went through one design review before any design work, and each of its findings
-(DR1 to DR11) has a row below. A second design review added cases read from the plan and the
-specification without simulation, and so far only its case 1 is in. Where the test or run that covers a
+(DR1 to DR11) has a row below. The plan was reviewed again after the first cells landed, and that round
+found DR12 to DR17. Another design review added cases read from the plan and the specification without
+simulation, and so far only its case 1 is in. Where the test or run that covers a
 row is not built yet, the row says so and names the ``plan:`` row of ``signoff/pending`` that stands for
 it.
 
@@ -101,10 +102,81 @@ First review
      - The deck allows a 0.36 um nfet in standard cells, but the combined models have no bin below
        0.42 um, and ngspice stops with "could not find a valid modelname".
      - Not rated (found while planning)
-     - The least drawn width is 0.42 um (``LEAST_WIDTH_UM`` in ``itasc/template.py``), and the inv_1
-       generator refuses a narrower device.
+     - The least drawn width is 0.42 um, the rule table's ``diff.gate_width`` entry, which the template
+       reads. The inv_1 generator refuses a narrower device.
      - ``tests/test_cells.py`` (a 0.40 um device is refused and a 0.42 um device is drawn). Later, the
        characterisation of every cell (``plan:characteriser``).
+
+Review of the cell generator, taps and implants
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12, DCVS trees not planar in li1
+     - In the xor2's shared tree the inner nodes a1 and a0 each join three devices, so any chain reads
+       a1 x a0 y a1 z a0 and the two li1 joins cross. An exhaustive search over chains, orders and flips
+       found no li1-only wiring for the xor2 or the xor3.
+     - High
+     - Cells are data drawn by one placer, with met1 jumpers (OBS in the LEF) where li1 can't cross, and
+       each DCVS stick diagram is drawn by hand first. The placer refuses li1 nets that cross.
+     - Not built yet. The placer and the xor2 are ``plan:cell:itasc_dcvs_xor2_1``, with its placer tests
+       and lvs to come with it.
+   * - DR13, rail bands half an implant deep
+     - Bands of 0.19 um inside the cell pass where two rows share a rail but fail nsdm.2 and psdm.2
+       (0.19 against 0.38 um) at an outer rail, as in sign-off's lone row of tap, cell and tap.
+     - High
+     - Every cell draws nsdm along VGND and psdm along VPWR, 0.19 um each side of the outline. The tap's
+       p-tap and n-tap sit between the bands with their own implants, and the n-tap's nsdm runs down to
+       meet the p-tap's psdm, so no sliver is left.
+     - ``test_every_cell_has_the_rail_bands_in_both_flips`` and the refused bands of 0.185 um in
+       ``tests/test_cells.py``, ``test_implants_fill_the_row_without_overlap_or_sliver``, and sign-off's
+       drc and abutment on both cells.
+   * - DR14, tree inputs only on track 4
+     - A poly contact on track 3 is 0.135 um from a 0.84 um tree (licon.14 needs 0.19 um), one on track 5
+       is too close to a pfet wider than 0.74 um (licon.9), and two gates one site apart can't both reach
+       neighbouring columns on one track (li.3).
+     - Medium
+     - Tree inputs are contacted on track 4, and complementary gates sit two or more sites apart or strap
+       a pin to another track.
+     - Not built yet (``plan:cell:itasc_dcvs_xor2_1``, ``plan:test:pin_pairs``).
+   * - DR15, the G/P fault lost its target
+     - A fault that patched the ao21's generator has nothing to patch once the placer draws the cell, and a
+       swap of G and P in the chain order draws another legal cell that passes lvs.
+     - Medium
+     - The patch exchanges the wires that join G's and P's poly contacts in the ao21's placement file, and
+       lvs on the ao21 catches it.
+     - Not built yet (``plan:fault:ao21_g_p_swap``).
+   * - DR16, taps one site apart across a shared rail
+     - Three rows of inv_1 and taps, the middle one flipped, with a tap one site from a tap in the next
+       row. The old tap's n-tap nsdm and p-tap psdm reached the rails, and the kit's KLayout deck reported
+       nsdm.1, nsdm.2, psdm.1 and psdm.2 where an implant of one row met the same implant of the other at
+       a corner on the shared rail.
+     - High
+     - The bands of DR13. Within a band only the row's implant is drawn, so the bands of two rows that
+       share a rail coincide whatever the offset of their cells.
+     - Sign-off's abutment places rows whose taps never form this corner, so the row
+       ``own:abutment:offset_taps`` in ``signoff/pending`` says so. The band test above stands in, with
+       ``test_implant_check_finds_corners_and_notches`` for the corners and notches of a tap beside
+       inv_1 in one row.
+   * - DR17, tap distance at the row ends
+     - The template set 24.48 um, taps every pitch in every row with a margin for the widest cell.
+       OpenROAD's ``tapcell -distance 24.48`` put the first tap 24.72 um from a row's start and left
+       21.36 um after the last, and Magic's LU.2 and LU.3 (15 um) flag both ends.
+     - High
+     - The latch-up distance is the rule table's ``latchup.distance`` entry. The template derives D for
+       tapcell's placement (every D in the outer rows and every 2D, staggered, between them, the first D
+       from a row's start) so that D plus the tap's half-width stays under 15 um, which gives 14.4 um.
+     - ``tests/test_latchup.py`` runs OpenROAD's tapcell on 1, 2 and 5 rows of 100 and 249 sites and
+       measures the worst distance from inv_1's diffusion to a tap licon of its well.
+       ``tests/test_template.py`` moves D with the latch-up entry. The routed block's Magic DRC will
+       confirm it (``plan:block:carry4``).
 
 Second review
 -------------

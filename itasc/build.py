@@ -4,8 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, lef, template
+from . import cells, lef, record, template
 from .layout import LayoutError
+from .record import RecordError
 from .rules import RuleError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,13 +24,15 @@ def main(argv=None):
         for name in names:
             if name not in cells.GENERATORS:
                 raise LayoutError(f"no generator for {name}")
-            gds = cells.GENERATORS[name](row).write(row, out / "gds" / f"{name}.gds")
-            text = lef.abstract(row, gds, ROOT / "cells" / f"{name}.cdl", name, f"build/gds/{name}.gds and cells/{name}.cdl")
+            drawing = cells.GENERATORS[name](row)
+            gds = drawing.write(row, out / "gds" / f"{name}.gds")
+            text = lef.abstract(row, gds, ROOT / "cells" / f"{name}.cdl", name, record.load(name),
+                                f"build/gds/{name}.gds, cells/{name}.cdl and cells/{name}.toml")
             (out / "lef").mkdir(parents=True, exist_ok=True)
             (out / "lef" / f"{name}.lef").write_text(text)
-            print(f"built {name}: {row.sites(cells.GENERATORS[name](row).width)} sites")
+            print(f"built {name}: {row.sites(drawing.width)} sites")
         (out / "lef" / "itasc_site.lef").write_text(lef.site(row, "itasc/template.py"))
-    except (RuleError, LayoutError, lef.LefError) as error:
+    except (RuleError, LayoutError, RecordError, lef.LefError) as error:
         print(f"itasc.build: {error}", file=sys.stderr)
         return 1
     return 0

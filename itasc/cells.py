@@ -1,7 +1,7 @@
 """Generators for the ITASC cells. Each takes the row template and returns a Drawing."""
 
 from .layout import Drawing, LayoutError, centred, contacts, frame, li1_rail_edges
-from .template import PIN_TRACKS, TAP_CONTACTS
+from .template import PIN_TRACKS, TAP_CONTACTS, TAP_SITES
 
 # device widths in um, as in cells/CELL.cdl
 INV_1 = {"nfet": 0.74, "pfet": 1.0}
@@ -112,30 +112,32 @@ def inv_1(template):
 
 def tapvpwrvgnd_1(template):
     t = template
-    drawing = Drawing("itasc_tapvpwrvgnd_1", t.site, t.height)
-    frame(drawing, t, implants=False)
+    drawing = Drawing("itasc_tapvpwrvgnd_1", TAP_SITES * t.site, t.height)
+    frame(drawing, t, bands_only=True)
 
     size, end, li_end = t["licon.size"], t["licon.tap_enclose_end"], t["li1.enclose_licon_end"]
-    left, right = centred(t.site // 2, size, t.rules.grid_nm)
+    left, right = centred(drawing.width // 2, size, t.rules.grid_nm)
     height = 2 * end + TAP_CONTACTS * size + (TAP_CONTACTS - 1) * t["licon.space"]
     if (right - left) * height < t["tap.area"]:
         raise LayoutError("itasc_tapvpwrvgnd_1: the taps are under the least tap area")
-
-    # Each tap gets its own implant, and the band between keeps the row's implant so that no corners touch.
-    ptap_top, ntap_bottom = t.diff_margin + height, t.height - t.diff_margin - height
-    bands = [("psdm", 0, ptap_top + t["implant.enclose_diff"]), ("nsdm", ptap_top + t["implant.enclose_diff"], t.implant_y),
-             ("psdm", t.implant_y, ntap_bottom - t["implant.enclose_diff"]), ("nsdm", ntap_bottom - t["implant.enclose_diff"], t.height)]
-    for layer, low, high in bands:
-        if high - low < t["implant.width"]:
-            raise LayoutError(f"itasc_tapvpwrvgnd_1: the {layer} band from {low} to {high} nm is under the least implant width")
-        drawing.box(layer, 0, low, t.site, high)
-    if ptap_top + t["nwell.space_ptap"] > t.nwell_y:
+    ptap = (t.ptap_bottom, t.ptap_bottom + height)
+    ntap = (t.ntap_top - height, t.ntap_top)
+    if ptap[1] + t["nwell.space_ptap"] > t.nwell_y:
         raise LayoutError("itasc_tapvpwrvgnd_1: the p-tap is too close to the n-well")
+    if ntap[0] - t["nwell.enclose_ntap"] < t.nwell_y:
+        raise LayoutError("itasc_tapvpwrvgnd_1: the n-well can't enclose the n-tap")
 
-    # p-tap to VGND, n-tap to VPWR, each under its rail
-    for low, net in ((t.diff_margin, "VGND"), (ntap_bottom, "VPWR")):
-        drawing.box("tap", left, low, right, low + height)
-        licons = diffusion_column(drawing, t, left, low + end, low + height - end, f"{net} tap")
+    # psdm over the p-tap, then nsdm over the n-tap down to meet it, so no sliver is left at the well edge
+    split = ptap[1] + t["implant.enclose_diff"]
+    for layer, low, high in (("psdm", t.band, split), ("nsdm", split, t.height - t.band)):
+        if high - low < t["implant.width"]:
+            raise LayoutError(f"itasc_tapvpwrvgnd_1: the {layer} from {low} to {high} nm is under the least implant width")
+        drawing.box(layer, 0, low, drawing.width, high)
+
+    # p-tap to VGND, n-tap to VPWR
+    for (low, high), net in ((ptap, "VGND"), (ntap, "VPWR")):
+        drawing.box("tap", left, low, right, high)
+        licons = diffusion_column(drawing, t, left, low + end, high - end, f"{net} tap")
         if net == "VGND":
             drawing.box("li1", left, 0, right, licons[-1][3] + li_end)
         else:

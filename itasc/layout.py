@@ -34,6 +34,10 @@ class Drawing:
             raise LayoutError(f"{self.name}: label {text} at ({x}, {y}) is off its pin")
         self.labels.append((f"{layer}.label", text, x, y))
 
+    def label(self, layer, text, x, y):
+        """A text on a layer with no pin shape, such as a well's label layer."""
+        self.labels.append((layer, text, x, y))
+
     def write(self, template, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         cell = library.new_cell(self.name)
@@ -67,8 +71,12 @@ def contacts(rules, low, high, what):
     return [(start + n * (size + space), start + n * (size + space) + size) for n in range(count)]
 
 
-def frame(drawing, template, implants=True):
-    """Rails, wells, implants, the standard-cell marker and the boundary, the same in every cell."""
+def frame(drawing, template, bands_only=False):
+    """Rails, wells, implants, body labels, the standard-cell marker and the boundary.
+
+    Every cell draws nsdm along VGND and psdm along VPWR, centred on the rail. A logic cell's bands run on
+    to the implant edge; a tap's stop at the band, and the tap draws its own implants between them.
+    """
     t, width, height, grid = template, drawing.width, template.height, template.rules.grid_nm
 
     # met1 rails, centred on the row's edges
@@ -86,9 +94,17 @@ def frame(drawing, template, implants=True):
 
     # wells and implants
     drawing.box("nwell", -t.nwell_overhang, t.nwell_y, width + t.nwell_overhang, t.nwell_top)
-    if implants:
-        drawing.box("nsdm", 0, 0, width, t.implant_y)
-        drawing.box("psdm", 0, t.implant_y, width, height)
+    drawing.box("nsdm", 0, -t.band, width, t.band if bands_only else t.implant_y)
+    drawing.box("psdm", 0, height - t.band if bands_only else t.implant_y, width, height + t.band)
+
+    # Magic takes a well label as a port only over a pin shape, and reads the n-well pin as n-well,
+    # so each square sits well inside its own region.
+    for well, text, y in (("nwell", "VPB", (t.nwell_y + height) // 2), ("pwell", "VNB", t.nwell_y // 2)):
+        x, y = t.snap(width // 2), t.snap(y)
+        left, right = centred(x, t.li1_rail_width, grid)
+        low, high = centred(y, t.li1_rail_width, grid)
+        drawing.box(f"{well}.pin", left, low, right, high)
+        drawing.label(f"{well}.label", text, x, y)
 
     # marker and boundary
     drawing.box("areaid.standardc", 0, 0, width, height)

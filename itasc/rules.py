@@ -12,7 +12,9 @@ GRID = 0.005
 LAYERS = {
     "nwell": (64, 20),
     "nwell.label": (64, 5),
+    "nwell.pin": (64, 16),
     "pwell.label": (64, 59),
+    "pwell.pin": (122, 16),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -49,7 +51,7 @@ RULES = {
     # diffusion and tap
     "diff.width": (0.15, "difftap.1", "least diffusion or tap width"),
     "diff.space": (0.27, "difftap.3", "diffusion and tap spacing"),
-    "diff.gate_width": (0.42, "difftap.2", "least transistor width outside standard cells"),
+    "diff.gate_width": (0.42, "difftap.2", "least transistor width outside standard cells, and the least that the combined models bin (DR11)"),
     "diff.extend_gate": (0.25, "poly.7", "diffusion extension beyond a gate"),
     "tap.area": (0.07011, "nsd.10b", "least tap area"),
 
@@ -106,6 +108,9 @@ RULES = {
     "met1.enclose_mcon_end": (0.06, "m1.5", "met1 enclosure of mcon on two adjacent sides"),
     "met1.area": (0.083, "m1.6", "least met1 area"),
     "met1.rail_width": (0.48, "m1.1", "width of the VGND and VPWR rails, at least m1.1"),
+
+    # latch-up
+    "latchup.distance": (15.0, "LU.2", "greatest distance from a tap licon's centre to a diffusion of its well (LU.3 alike)"),
 
     # via and met2
     "via.size": (0.15, "via.1a", "via width and length"),

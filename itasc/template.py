@@ -13,12 +13,9 @@ TRACK_PITCH_UM = 0.37
 TRACKS = 9
 PIN_TRACKS = range(1, 8)     # tracks 0 and 8 lie under the rails
 COLUMN_X0_UM = 0.24          # li1 and met2 column i sits at COLUMN_X0 + i * SITE_WIDTH
-LEAST_WIDTH_UM = 0.42        # the combined models have no bin below this (DR11)
 WIDEST_PFET_UM = 1.0         # widest pfet finger that the n-well must hold
 TAP_CONTACTS = 2             # licons in each tap of the tap cell
-
-LATCHUP_DISTANCE_UM = 15.0   # Magic's LU.2 and LU.3
-WIDEST_CELL_SITES = 10       # margin for the widest cell planned, 4.8 um
+TAP_SITES = 1                # width of the tap cell
 
 
 def up(value, grid):
@@ -49,11 +46,14 @@ class Template:
     gate_top: int            # highest p-diffusion edge under a gate
     nwell_y: int             # the library's n-well edge
     implant_y: int           # the library's nsdm/psdm edge
+    band: int                # rail implant band, each side of the row's edge
     ndiff_top: int           # highest n-diffusion edge
     pdiff_bottom: int        # lowest p-diffusion edge
+    ptap_bottom: int         # lowest p-tap edge, clear of the VGND band
+    ntap_top: int            # highest n-tap edge, clear of the VPWR band
     nwell_top: int
     nwell_overhang: int
-    tap_pitch: int
+    tap_distance: int        # D for OpenROAD's tapcell -distance
 
     def __getitem__(self, name):
         return self.rules[name]
@@ -90,15 +90,25 @@ def make(rules=None):
 
     # The n-well edge sits as low as the widest pfet allows, which leaves the trees the most room.
     nwell_y = gate_top - widest_pfet - rules["nwell.enclose_pdiff"]
-    ntap_top = height - diff_margin
-    nwell_top = max(gate_top + rules["nwell.enclose_pdiff"], ntap_top + rules["nwell.enclose_ntap"])
-    nwell_overhang = max(0, max(rules["nwell.enclose_pdiff"], rules["nwell.enclose_ntap"]) - diff_margin)
 
-    # Half a pitch, the tap's half-width and half the widest cell must stay within the latch-up distance,
-    # so a diffusion anywhere in a cell that straddles the midpoint between two taps is still covered.
-    tap_half = site // 2
-    span = 2 * (nm(LATCHUP_DISTANCE_UM) - tap_half) - WIDEST_CELL_SITES * site
-    tap_pitch = span // site * site
+    # Implant bands are centred on the rails, so the bands of two rows that share a rail coincide
+    # whatever the offset of their cells. Taps keep their own implants clear of the bands.
+    band = half(rules["implant.width"], grid)
+    ptap_bottom = band + rules["implant.enclose_diff"]
+    ntap_top = height - band - rules["implant.enclose_diff"]
+
+    # The well crosses the VPWR edge by its side overhang, which already encloses a p-diffusion or an
+    # n-tap at the least margin from an edge, so rows that share the rail share one well.
+    nwell_overhang = max(0, max(rules["nwell.enclose_pdiff"], rules["nwell.enclose_ntap"]) - diff_margin)
+    nwell_top = height + nwell_overhang
+
+    # tapcell puts the first tap D from a row's start, every D in the outer rows and every 2D,
+    # staggered, in the rows between. The farthest diffusion is then at the row's start, D and the
+    # tap's half-width from the tap's licons.
+    tap_half = TAP_SITES * site // 2
+    tap_distance = (rules["latchup.distance"] - tap_half - grid) // site * site
+    if tap_distance < site:
+        raise rule_table.RuleError("rule latchup.distance (LU.2): no tap distance of a whole site fits")
 
     track_y = tuple(nm(TRACK_Y0_UM) + j * nm(TRACK_PITCH_UM) for j in range(TRACKS))
     rail_edge = -(-rules["met1.rail_width"] // 2)
@@ -108,7 +118,7 @@ def make(rules=None):
                                    f"to a least-width wire on pin track {min(PIN_TRACKS)}")
     ndiff_top = nwell_y - rules["nwell.space_ndiff"]
     pdiff_bottom = nwell_y + rules["nwell.enclose_pdiff"]
-    if ndiff_top - gate_bottom < nm(LEAST_WIDTH_UM):
+    if ndiff_top - gate_bottom < rules["diff.gate_width"]:
         raise rule_table.RuleError("rule nwell.space_ndiff (difftap.9): the row leaves no room for a least-width nfet")
     if ndiff_top + rules["implant.enclose_diff"] > nwell_y or pdiff_bottom - rules["implant.enclose_diff"] < nwell_y:
         raise rule_table.RuleError("rule implant.enclose_diff (nsd.5a): the implant edge can't sit at the n-well edge")
@@ -117,15 +127,15 @@ def make(rules=None):
 
     return Template(
         rules=rules, height=height, site=site, track_y=track_y,
-        column_x0=nm(COLUMN_X0_UM), least_width=nm(LEAST_WIDTH_UM), widest_pfet=widest_pfet,
+        column_x0=nm(COLUMN_X0_UM), least_width=rules["diff.gate_width"], widest_pfet=widest_pfet,
         rail_width=rules["met1.rail_width"],
         li1_rail_width=max(rules["li1.width"], rules["mcon.size"] + 2 * rules["mcon.li1_enclose"]),
         diff_margin=diff_margin, poly_margin=poly_margin,
         li1_margin=half(rules["li1.space"], grid), npc_margin=half(rules["npc.space"], grid),
         gate_bottom=gate_bottom, gate_top=gate_top,
-        nwell_y=nwell_y, implant_y=nwell_y,
-        ndiff_top=ndiff_top, pdiff_bottom=pdiff_bottom,
-        nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_pitch=tap_pitch,
+        nwell_y=nwell_y, implant_y=nwell_y, band=band,
+        ndiff_top=ndiff_top, pdiff_bottom=pdiff_bottom, ptap_bottom=ptap_bottom, ntap_top=ntap_top,
+        nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_distance=tap_distance,
     )
 
 
@@ -136,8 +146,10 @@ def describe(template):
             ("lowest n-diffusion under a gate", t.gate_bottom), ("highest n-diffusion", t.ndiff_top),
             ("n-well and implant edge", t.nwell_y), ("lowest p-diffusion", t.pdiff_bottom),
             ("highest p-diffusion under a gate", t.gate_top), ("n-well top", t.nwell_top),
-            ("n-well overhang at the sides", t.nwell_overhang), ("least drawn width", t.least_width),
-            ("widest pfet finger", t.widest_pfet), ("tap pitch", t.tap_pitch)]
+            ("n-well overhang at the sides", t.nwell_overhang), ("rail implant band, each side", t.band),
+            ("lowest p-tap edge", t.ptap_bottom), ("highest n-tap edge", t.ntap_top),
+            ("least drawn width", t.least_width), ("widest pfet finger", t.widest_pfet),
+            ("tap distance D (tapcell -distance)", t.tap_distance)]
     lines = [f"{name:34} {value / 1000:8.3f}" for name, value in rows]
     lines.append(f"{'met1 tracks':34} " + " ".join(f"{y / 1000:.3f}" for y in t.track_y))
     return "\n".join(lines)

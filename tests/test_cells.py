@@ -146,8 +146,8 @@ def test_pdiff_enclosure_moves_the_well_edge(rules_with, committed):
         (old,), (new,) = before[name].shapes["nwell"], after[name].shapes["nwell"]
         width = after[name].width
         assert new[1] == old[1] - 20 == t.nwell_y
-        assert new == (-65, 1895, width + 65, 3375)
-        assert implant_edges(after[name], 0) == [1895]
+        assert new == (-65, 1895, width + 65, 3395)
+    assert implant_edges(after["itasc_inv_1"], 0) == [1895]
 
 
 @pytest.mark.parametrize("edit", EDITS + [("met1.rail_width", "0.485"), ("licon.size", "0.175")], ids=edit_id)
@@ -238,7 +238,7 @@ def on_line(drawing, layer, x):
 
 
 def implant_edges(drawing, x):
-    """Heights where an nsdm band below meets a psdm band above, on the line x."""
+    """Heights where nsdm below meets psdm above, on the line x."""
     tops = {high for low, high in on_line(drawing, "nsdm", x)}
     return sorted(low for low, high in on_line(drawing, "psdm", x) if low in tops)
 
@@ -248,8 +248,6 @@ def edge(drawing, x):
         "met1": on_line(drawing, "met1", x),
         "li1": on_line(drawing, "li1", x),
         "nwell": on_line(drawing, "nwell", x),
-        "implant": merged(on_line(drawing, "nsdm", x) + on_line(drawing, "psdm", x)),
-        "implant edge": implant_edges(drawing, x),
     }
 
 
@@ -258,6 +256,28 @@ def abutment_misses(left, right):
     x = left.width
     ours, theirs = edge(left, x), edge(placed(right, x), x)
     return [layer for layer in ours if ours[layer] != theirs[layer]]
+
+
+IMPLANTS = ("nsdm", "psdm")
+
+
+def implant_misses(left, right, t):
+    """Implant corners and notches where right is placed against left's right side.
+
+    A tap and a logic cell differ in implant along their shared side. A piece that ends exactly where
+    the same layer starts across the side meets it only at a corner, and one that ends short of it by
+    less than the implant spacing leaves a notch; the kit's deck reports both.
+    """
+    x = left.width
+    theirs = placed(right, x)
+    misses = []
+    for layer in IMPLANTS:
+        for a in on_line(left, layer, x):
+            for b in on_line(theirs, layer, x):
+                gap = max(b[0] - a[1], a[0] - b[1])
+                if 0 <= gap < t["implant.space"]:
+                    misses.append((layer, a, b))
+    return misses
 
 
 def orientations(drawings):
@@ -273,37 +293,147 @@ def test_every_pair_abuts(made, edit):
     assert len(placements) == 4
     for (left_name, left), (right_name, right) in itertools.product(placements, repeat=2):
         assert abutment_misses(left, right) == [], f"{left_name} then {right_name}"
+        assert implant_misses(left, right, t) == [], f"{left_name} then {right_name}"
 
 
 def test_edge_holds_the_rails_wells_and_implants(committed):
-    for drawing in draw(committed).values():
+    implants = {"itasc_inv_1": ([(-190, 1915)], [(1915, 3520)]),
+                "itasc_tapvpwrvgnd_1": ([(-190, 190), (1190, 3140)], [(190, 1190), (3140, 3520)])}
+    for name, drawing in draw(committed).items():
         for x in (0, drawing.width):
             profile = edge(drawing, x)
             assert profile["met1"] == [(-240, 240), (3090, 3570)]
             assert profile["li1"] == [(-85, 85), (3245, 3415)]
             assert profile["nwell"] == [(1915, 3375)]
-            assert profile["implant"] == [(0, 3330)]
-            assert profile["implant edge"] == [committed.implant_y]
+            assert (on_line(drawing, "nsdm", x), on_line(drawing, "psdm", x)) == implants[name]
 
 
-def test_implants_do_not_overlap(committed):
-    for drawing in draw(committed).values():
-        bands = sorted(drawing.shapes["nsdm"] + drawing.shapes["psdm"], key=lambda box: box[1])
-        assert all(low[3] <= high[1] for low, high in zip(bands, bands[1:]))
-        assert bands[0][1] == 0 and bands[-1][3] == 3330
+@pytest.mark.parametrize("edit", EDITS + [("implant.width", "0.40")], ids=edit_id)
+def test_implants_fill_the_row_without_overlap_or_sliver(made, edit):
+    t = made(edit)
+    for drawing in draw(t).values():
+        for x in range(5, drawing.width, 10):
+            pieces = sorted(on_line(drawing, "nsdm", x) + on_line(drawing, "psdm", x))
+            assert pieces[0][0] == -t.band and pieces[-1][1] == drawing.height + t.band
+            assert all(low[1] == high[0] for low, high in zip(pieces, pieces[1:])), drawing.name
+            assert all(high - low >= t["implant.width"] for low, high in pieces), drawing.name
 
 
-@pytest.mark.parametrize("layer, shift", [("nwell", (0, 5, 0, 5)), ("nwell", (0, 0, 0, -5)),
-                                          ("met1", (0, 5, 0, 5)), ("nsdm", (0, 0, 0, -5))])
+@pytest.mark.parametrize("layer, shift", [("nwell", (0, 5, 0, 5)), ("nwell", (0, 0, 0, -5)), ("met1", (0, 5, 0, 5))])
 def test_abutment_check_finds_a_shifted_edge(committed, layer, shift):
     drawings = draw(committed)
     for name in NAMES:
         shifted = copy.deepcopy(drawings[name])
         shifted.shapes[layer] = [tuple(a + b for a, b in zip(box, shift)) for box in shifted.shapes[layer]]
-        assert abutment_misses(drawings["itasc_inv_1"], shifted) != []
-        assert abutment_misses(shifted, drawings["itasc_inv_1"]) != []
-        expected = {"nwell": ["nwell"], "met1": ["met1"], "nsdm": ["implant", "implant edge"]}[layer]
-        assert abutment_misses(shifted, drawings["itasc_tapvpwrvgnd_1"]) == expected
+        assert abutment_misses(drawings["itasc_inv_1"], shifted) == [layer]
+        assert abutment_misses(shifted, drawings["itasc_inv_1"]) == [layer]
+        assert abutment_misses(shifted, drawings["itasc_tapvpwrvgnd_1"]) == [layer]
+
+
+def tap_with_split(t, split):
+    """The tap with its p-tap psdm ending, and its n-tap nsdm starting, at split."""
+    tap = copy.deepcopy(cells.tapvpwrvgnd_1(t))
+    band_top, band_bottom = t.band, t.height - t.band
+    tap.shapes["psdm"] = [box if box[1] != band_top else (box[0], band_top, box[2], split) for box in tap.shapes["psdm"]]
+    tap.shapes["nsdm"] = [box if box[3] != band_bottom else (box[0], split, box[2], band_bottom) for box in tap.shapes["nsdm"]]
+    return tap
+
+
+@pytest.mark.parametrize("split, layers", [(1190, []), (1535, []), (1540, ["psdm"]), (1910, ["psdm"]),
+                                           (1915, ["nsdm", "psdm"])])
+def test_implant_check_finds_corners_and_notches(committed, split, layers):
+    # At 1915 the tap's implants meet inv_1's implant edge, which leaves two corners, the tap's nsdm
+    # meeting inv_1's nsdm and its psdm meeting inv_1's psdm. Short of it the psdm leaves a notch.
+    t, inv = committed, cells.inv_1(committed)
+    tap = tap_with_split(t, split)
+    for left, right in ((tap, inv), (inv, tap), (mirrored(inv), mirrored(tap))):
+        assert sorted({miss[0] for miss in implant_misses(left, right, t)}) == layers
+
+
+# Rail implant bands (DR13, DR16)
+
+def row_flipped(drawing):
+    flipped = Drawing(drawing.name, drawing.width, drawing.height)
+    for layer, boxes in drawing.shapes.items():
+        flipped.shapes[layer] = [(x0, drawing.height - y1, x1, drawing.height - y0) for x0, y0, x1, y1 in boxes]
+    flipped.labels = [(layer, text, x, drawing.height - y) for layer, text, x, y in drawing.labels]
+    return flipped
+
+
+def band_misses(drawing, t, flipped=False):
+    """Where a cell's implant along a rail is missing, off the rail's centre or narrower than the least width.
+
+    The rail's own implant (nsdm on VGND, psdm on VPWR) must cover the cell's whole width, reach exactly
+    t.band beyond the outline and at least as far inside, and hold none of the other implant within
+    t.band of the rail. Then the bands of two rows that share the rail coincide whatever the cells.
+    """
+    misses = []
+    ground, power = (drawing.height, 0) if flipped else (0, drawing.height)
+    rails = (("nsdm", "psdm", ground), ("psdm", "nsdm", power))
+    cuts = {0, drawing.width} | {value for layer in IMPLANTS for box in drawing.shapes.get(layer, [])
+                                 for value in (box[0], box[2]) if 0 < value < drawing.width}
+    cuts = sorted(cuts)
+    for left, right in zip(cuts, cuts[1:]):
+        x = (left + right) / 2
+        for layer, other, rail in rails:
+            outward = -1 if rail == 0 else 1
+            spans = [span for span in on_line(drawing, layer, x) if span[0] <= rail <= span[1]]
+            if not spans:
+                misses.append((layer, rail, x, "no band"))
+                continue
+            low, high = spans[0]
+            beyond, inside = (rail - low, high - rail) if outward < 0 else (high - rail, rail - low)
+            if beyond != t.band:
+                misses.append((layer, rail, x, f"{beyond} nm beyond the outline"))
+            if 2 * min(beyond, inside) < t["implant.width"]:
+                misses.append((layer, rail, x, f"{beyond} nm beyond and {inside} nm inside"))
+            if any(a < rail + t.band and b > rail - t.band for a, b in on_line(drawing, other, x)):
+                misses.append((other, rail, x, "in the band"))
+    return misses
+
+
+@pytest.mark.parametrize("edit", EDITS + [("implant.width", "0.40"), ("implant.width", "0.385")], ids=edit_id)
+def test_every_cell_has_the_rail_bands_in_both_flips(made, edit):
+    t = made(edit)
+    for name, drawing in draw(t).items():
+        for label, shape, flipped in (("R0", drawing, False), ("MY", mirrored(drawing), False),
+                                      ("MX", row_flipped(drawing), True), ("R180", row_flipped(mirrored(drawing)), True)):
+            assert band_misses(shape, t, flipped) == [], f"{name} {label}"
+
+
+def with_box(drawing, layer, old, new):
+    changed = copy.deepcopy(drawing)
+    assert old in changed.shapes[layer], (layer, old)
+    changed.shapes[layer] = [new if box == old else box for box in changed.shapes[layer]]
+    return changed
+
+
+@pytest.mark.parametrize("layer, old, new", [
+    ("nsdm", (0, -190, 480, 190), (0, -190, 480, 185)),      # 0.185 um inside
+    ("nsdm", (0, -190, 480, 190), (0, -185, 480, 190)),      # 0.185 um beyond
+    ("psdm", (0, 3140, 480, 3520), (0, 3145, 480, 3520)),    # 0.185 um inside
+    ("psdm", (0, 3140, 480, 3520), (0, 3140, 480, 3515)),    # 0.185 um beyond
+    ("nsdm", (0, -190, 480, 190), (0, -195, 480, 190)),      # 0.195 um beyond, into the other row's band
+    ("nsdm", (0, -190, 480, 190), (0, -190, 475, 190)),      # short of the cell's side
+    ("psdm", (0, 190, 480, 1190), (0, 185, 480, 1190)),      # p-tap implant into the VGND band
+])
+def test_band_check_refuses_a_tap_off_its_bands(committed, layer, old, new):
+    tap = with_box(cells.tapvpwrvgnd_1(committed), layer, old, new)
+    assert band_misses(tap, committed) != []
+    assert band_misses(row_flipped(tap), committed, flipped=True) != []
+
+
+@pytest.mark.parametrize("old, new", [((0, -190, 960, 1915), (0, -185, 960, 1915)),
+                                      ((0, -190, 960, 1915), (0, -195, 960, 1915))])
+def test_band_check_refuses_inv_1_off_its_band(committed, old, new):
+    inv = with_box(cells.inv_1(committed), "nsdm", old, new)
+    assert band_misses(inv, committed) != []
+
+
+def test_band_check_refuses_a_band_on_the_wrong_rail(committed):
+    inv = cells.inv_1(committed)
+    assert band_misses(inv, committed) == []
+    assert band_misses(inv, committed, flipped=True) != []
 
 
 # Pins
@@ -327,6 +457,19 @@ def test_power_labels_sit_on_the_rails(committed):
     for drawing in draw(committed).values():
         power = {text: (x, y) for layer, text, x, y in drawing.labels if layer == "met1.label"}
         assert power == {"VGND": (drawing.width // 2, 0), "VPWR": (drawing.width // 2, 3330)}
+
+
+def inside(point, boxes):
+    return any(x0 <= point[0] <= x1 and y0 <= point[1] <= y1 for x0, y0, x1, y1 in boxes)
+
+
+@pytest.mark.parametrize("edit", EDITS, ids=edit_id)
+def test_body_labels_sit_on_their_wells(made, edit):
+    for drawing in draw(made(edit)).values():
+        body = {(layer, text): (x, y) for layer, text, x, y in drawing.labels if layer.endswith("well.label")}
+        assert sorted(body) == [("nwell.label", "VPB"), ("pwell.label", "VNB")]
+        assert inside(body["nwell.label", "VPB"], drawing.shapes["nwell"])
+        assert not inside(body["pwell.label", "VNB"], drawing.shapes["nwell"])
 
 
 # Device widths (DR11)
@@ -354,7 +497,25 @@ def test_poly_space_too_large_for_inv_1_is_refused(rules_with):
 
 
 def test_tap_too_close_to_the_well_is_refused(rules_with):
-    t = template.make(rules_with("nwell.space_ptap", "1.035"))
+    # the p-tap runs from 0.315 to 1.065 um and the well starts at 1.915 um
+    t = template.make(rules_with("nwell.space_ptap", "0.855"))
     with pytest.raises(LayoutError, match="p-tap is too close to the n-well"):
         cells.tapvpwrvgnd_1(t)
-    assert cells.tapvpwrvgnd_1(template.make(rules_with("nwell.space_ptap", "1.03"))).shapes["tap"]
+    assert cells.tapvpwrvgnd_1(template.make(rules_with("nwell.space_ptap", "0.85"))).shapes["tap"]
+
+
+def test_n_tap_outside_its_well_is_refused(rules_with):
+    # the n-tap runs from 2.265 to 3.015 um
+    t = template.make(rules_with("nwell.enclose_ntap", "0.355"))
+    with pytest.raises(LayoutError, match="can't enclose the n-tap"):
+        cells.tapvpwrvgnd_1(t)
+    assert cells.tapvpwrvgnd_1(template.make(rules_with("nwell.enclose_ntap", "0.35"))).shapes["tap"]
+
+
+def test_tap_sits_between_the_bands(committed):
+    t = committed
+    drawing = cells.tapvpwrvgnd_1(t)
+    ptap, ntap = sorted(drawing.shapes["tap"], key=lambda box: box[1])
+    assert (ptap[1], ptap[3], ntap[1], ntap[3]) == (315, 1065, 2265, 3015)
+    assert ptap[1] - t["implant.enclose_diff"] == t.band
+    assert ntap[3] + t["implant.enclose_diff"] == t.height - t.band

@@ -18,8 +18,9 @@ def test_committed_figures(committed):
     assert (t.gate_bottom, t.gate_top) == (235, 3095)
     assert (t.nwell_y, t.implant_y, t.nwell_top, t.nwell_overhang) == (1915, 1915, 3375, 45)
     assert (t.ndiff_top, t.pdiff_bottom) == (1575, 2095)
+    assert (t.band, t.ptap_bottom, t.ntap_top) == (190, 315, 3015)
     assert (t.least_width, t.widest_pfet) == (420, 1000)
-    assert t.tap_pitch == 24480
+    assert t.tap_distance == 14400
 
 
 def test_rule_lookup(committed):
@@ -30,12 +31,32 @@ def test_rule_lookup(committed):
         committed["poly.spacing"]
 
 
-def test_tap_pitch_is_the_widest_within_latch_up_distance(committed):
+# Tap distance (DR17)
+
+def test_tap_distance_is_the_widest_whole_site_under_the_latch_up_distance(committed):
     t = committed
-    reach = lambda pitch: pitch // 2 + t.site // 2 + template.WIDEST_CELL_SITES * t.site // 2
-    assert t.tap_pitch % t.site == 0
-    assert reach(t.tap_pitch) <= 15000
-    assert reach(t.tap_pitch + t.site) > 15000
+    tap_half = template.TAP_SITES * t.site // 2
+    assert t.tap_distance % t.site == 0
+    assert t.tap_distance + tap_half < t["latchup.distance"]
+    assert t.tap_distance + t.site + tap_half >= t["latchup.distance"]
+
+
+@pytest.mark.parametrize("distance, sites", [("15.0", 30), ("16.0", 32), ("14.0", 28), ("15.12", 30), ("15.125", 31),
+                                             ("15.6", 31), ("15.605", 32)])
+def test_latch_up_entry_moves_the_tap_distance(rules_with, distance, sites):
+    # D plus the tap's 240 nm must stay under the entry: at 15.12 um, 31 sites would reach it exactly
+    t = template.make(rules_with("latchup.distance", distance))
+    assert t.tap_distance == sites * 480
+
+
+def test_latch_up_entry_too_short_for_a_site_is_refused(rules_with):
+    assert template.make(rules_with("latchup.distance", "0.725")).tap_distance == 480
+    with pytest.raises(rules.RuleError, match="latchup.distance"):
+        template.make(rules_with("latchup.distance", "0.72"))
+
+
+def test_least_width_is_the_table_entry(rules_with):
+    assert template.make(rules_with("diff.gate_width", "0.45")).least_width == 450
 
 
 @pytest.mark.parametrize("space, margin", [(0, 0), (170, 85), (210, 105), (250, 125), (270, 135), (275, 140),
@@ -100,21 +121,31 @@ def test_pdiff_enclosure_moves_the_well_edge(rules_with, committed):
     assert t.implant_y == 1895
     assert t.pdiff_bottom == committed.pdiff_bottom == 2095
     assert t.ndiff_top == committed.ndiff_top - 20 == 1555
-    assert t.nwell_top == committed.nwell_top == 3375
     assert t.nwell_overhang == 65
+    assert t.nwell_top == 3330 + 65
 
 
-def test_well_top_follows_pdiff_when_pdiff_needs_more(rules_with):
+def test_well_top_and_overhang_follow_pdiff_when_pdiff_needs_more(rules_with):
     t = template.make(rules_with("nwell.enclose_pdiff", "0.30"))
-    assert t.nwell_top == 3095 + 300
     assert t.nwell_overhang == 300 - 135
+    assert t.nwell_top == 3330 + 165
+    assert t.nwell_top - t.gate_top >= 300
 
 
 def test_well_top_and_overhang_follow_ntap_when_ntap_needs_more(rules_with):
     t = template.make(rules_with("nwell.enclose_ntap", "0.22"))
-    assert t.nwell_top == 3330 - 135 + 220 == 3415
     assert t.nwell_overhang == 220 - 135 == 85
+    assert t.nwell_top == 3330 + 85 == 3415
+    assert t.nwell_top - t.ntap_top >= 220
     assert t.nwell_y == 1915
+
+
+@pytest.mark.parametrize("width, band", [("0.38", 190), ("0.40", 200), ("0.39", 195), ("0.385", 195)])
+def test_implant_width_sets_the_band_and_the_taps(rules_with, width, band):
+    t = template.make(rules_with("implant.width", width))
+    assert t.band == band
+    assert t.ptap_bottom == band + 125
+    assert t.ntap_top == 3330 - band - 125
 
 
 def test_well_overhang_is_never_negative(rules_with):

@@ -15,16 +15,18 @@ make test    # pytest, then sign-off
 ```
 
 `build/venv/bin/python -m itasc.template` prints the row template as the rule table now sets it (rails,
-well and implant edges, met1 tracks and the tap pitch). `make lef` copies the LEF just built over the committed files in `lef/`, which sign-off compares with a
-fresh build.
+well and implant edges, implant bands, met1 tracks and the tap distance D for OpenROAD's `tapcell
+-distance`). `make lef` copies the LEF just built over the committed files in `lef/`, which sign-off
+compares with a fresh build.
 
 ## Tools
 
 The build needs Python 3.11 or newer with `venv`, and the packages in `requirements.txt` (gdstk, numpy,
 klayout and pytest), which `make` installs. The kit is read from `$PDK_ROOT` (default `/opt/pdk`).
 
-Sign-off is the machine's `signoff` command, which the project needs along with Magic, Netgen, KLayout and
-ngspice. `make test` runs `signoff run signoff/itasc.toml` and passes only when that command exits 0 and its
+Sign-off is the machine's `signoff` command, which the project needs along with Magic, Netgen, KLayout,
+ngspice and OpenROAD (the tests run its `tapcell` on our rows, reading the sky130hs platform's technology
+LEF under `$FLOW_HOME`, default `/opt/orfs/flow`). `make test` runs `signoff run signoff/itasc.toml` and passes only when that command exits 0 and its
 last line starts with SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. Until
 the library is complete, everything that is not met yet has a row in `signoff/pending`, and sign-off says
 SIGNOFF OPEN.
@@ -36,9 +38,10 @@ SIGNOFF OPEN.
 | `itasc/rules.py` | layers and design rules, each with its rule's name in the kit's deck |
 | `itasc/template.py` | the row template computed from the rules: tracks, rails, well and implant edges, tap pitch |
 | `itasc/cells.py` | the cell generators |
-| `itasc/lef.py`, `itasc/build.py` | LEF written from the drawn GDS, and the build |
+| `itasc/lef.py`, `itasc/record.py`, `itasc/build.py` | LEF written from the drawn GDS and each cell's record, and the build |
+| `itasc/latchup.py` | OpenROAD's tap placement on our rows, and the worst latch-up distance in it |
 | `itasc/gate.py` | the verdict gate around `signoff run` |
-| `cells/` | CDL schematics, written apart from the layout |
+| `cells/` | CDL schematics, written apart from the layout, and each cell's record (`CELL.toml`, its LEF class) |
 | `lef/` | generated LEF, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
