@@ -173,8 +173,11 @@ Review of the cell generator, taps and implants
      - The latch-up distance is the rule table's ``latchup.distance`` entry. The template derives D for
        tapcell's placement (every D in the outer rows and every 2D, staggered, between them, the first D
        from a row's start) so that D plus the tap's half-width stays under 15 um, which gives 14.4 um.
-     - ``tests/test_latchup.py`` runs OpenROAD's tapcell on 1, 2 and 5 rows of 100 and 249 sites and
-       measures the worst distance from inv_1's diffusion to a tap licon of its well.
+     - ``tests/test_latchup.py`` runs OpenROAD's tapcell (26Q2) on 1, 2 and 5 rows of 100 and 249 sites
+       and measures the worst distance from inv_1's diffusion to a tap licon of its well, at the start
+       of a row in every case: 14.50 um at D, 14.98 um at D plus one site and 15.46 um at D plus two
+       sites. D plus one site still passes, because the diffusion starts 0.14 um in from the cell's
+       side, so that case is a listed miss (``own:test:latchup_one_site_more``).
        ``tests/test_template.py`` moves D with the latch-up entry. The routed block's Magic DRC will
        confirm it (``plan:block:carry4``).
 
