@@ -103,8 +103,8 @@ def make(rules=None):
     nwell_top = height + nwell_overhang
 
     # tapcell puts the first tap D from a row's start, every D in the outer rows and every 2D,
-    # staggered, in the rows between. The farthest diffusion is then at the row's start, D and the
-    # tap's half-width from the tap's licons.
+    # staggered, in the rows between. The farthest diffusion is then at a row's start, less than D and
+    # the tap's half-width from the tap's licons.
     tap_half = TAP_SITES * site // 2
     tap_distance = (rules["latchup.distance"] - tap_half - grid) // site * site
     if tap_distance < site:
