@@ -61,12 +61,23 @@ class Worst:
     kind: str                # n-diffusion or p-diffusion
     row: str
     diffusion: tuple         # the judged piece of the diffusions' union, nm
-    point: tuple             # a point of it that reaches a quarter nm shorter leave bare, nm
+    point: tuple             # a point of it left bare by a radius a quarter nm shorter, nm
     tap: tuple               # the licon centre nearest that point, nm
 
     def __str__(self):
         return (f"{self.distance:g} nm from {self.kind} {self.diffusion} in {self.row} at {self.point} "
                 f"to the tap licon at {self.tap}")
+
+
+def merged(spans):
+    """Overlapping or touching (low, high) spans joined, in order."""
+    result = []
+    for low, high in sorted(spans):
+        if result and low <= result[-1][1]:
+            result[-1] = (result[-1][0], max(high, result[-1][1]))
+        else:
+            result.append((low, high))
+    return result
 
 
 def um(value):
@@ -208,15 +219,7 @@ def bands(template, rows):
         low, high = ("p", "n") if row.orient == "R0" else ("n", "p")
         spans[low].append((row.y, row.y + edge))
         spans[high].append((row.y + edge, row.y + template.height))
-    merged = {}
-    for kind, intervals in spans.items():
-        merged[kind] = []
-        for low, high in sorted(intervals):
-            if merged[kind] and low <= merged[kind][-1][1]:
-                merged[kind][-1] = (merged[kind][-1][0], max(high, merged[kind][-1][1]))
-            else:
-                merged[kind].append((low, high))
-    return merged
+    return {kind: merged(intervals) for kind, intervals in spans.items()}
 
 
 def band_of(band_list, box, what):
@@ -255,6 +258,9 @@ def diffusions(template, tap, cell, placement, well_bands):
     if cell.width % site or tap.width % site:
         raise LatchupError(f"{cell.name} or {tap.name} is not a whole number of sites wide")
     cell_sites, tap_sites = cell.width // site, tap.width // site
+    for instance in placement.taps:
+        if not any(instance.y == row.y for row in placement.rows):
+            raise LatchupError(f"tap {instance.name} at ({instance.x}, {instance.y}) is on no row")
 
     pieces = {}
     for row in placement.rows:
@@ -278,17 +284,7 @@ def diffusions(template, tap, cell, placement, well_bands):
         for (well, y0, y1), spans in rows_boxes.items():
             kind = "p" if well == "n" else "n"
             index = band_of(well_bands[well], (0, y0, 0, y1), f"{kind}-diffusion of {row.name}")
-            merged = []
-            for x0, x1 in sorted(spans):
-                if merged and x0 <= merged[-1][1]:
-                    merged[-1][1] = max(merged[-1][1], x1)
-                else:
-                    merged.append([x0, x1])
-            pieces.setdefault((well, index), []).extend(((x0, y0, x1, y1), row.name) for x0, x1 in merged)
-
-    for instance in placement.taps:
-        if not any(instance.y == row.y for row in placement.rows):
-            raise LatchupError(f"tap {instance.name} at ({instance.x}, {instance.y}) is on no row")
+            pieces.setdefault((well, index), []).extend(((x0, y0, x1, y1), row.name) for x0, x1 in merged(spans))
     return pieces
 
 

@@ -1,6 +1,5 @@
 """The ITASC row template, computed from the rule table. All lengths are integers in nm."""
 
-import math
 from dataclasses import dataclass
 
 from . import rules as rule_table
