@@ -20,11 +20,8 @@ def main(argv=None):
     out = Path(args.out)
     try:
         row = template.make()
-        names = args.cells or list(cells.GENERATORS)
-        for name in names:
-            if name not in cells.GENERATORS:
-                raise LayoutError(f"no generator for {name}")
-            drawing = cells.GENERATORS[name](row)
+        for name in args.cells or cells.NAMES:
+            drawing = cells.draw(row, name)
             gds = drawing.write(row, out / "gds" / f"{name}.gds")
             text = lef.abstract(row, gds, ROOT / "cells" / f"{name}.cdl", name, record.load(name),
                                 f"build/gds/{name}.gds, cells/{name}.cdl and cells/{name}.toml")

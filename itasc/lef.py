@@ -104,7 +104,8 @@ def abstract(template, gds, cdl, name, record, source):
     # pins: the pin-purpose shapes under each label
     pins = {port: {} for port in ports}
     for metal in METALS:
-        shapes = _polygons(cell, template.layer(f"{metal}.pin"))
+        # A pin drawn as several touching boxes is one shape in LEF.
+        shapes = gdstk.boolean(_polygons(cell, template.layer(f"{metal}.pin")), [], "or")
         for label in cell.labels:
             if (label.layer, label.texttype) != template.layer(f"{metal}.label"):
                 continue

@@ -1,4 +1,4 @@
-"""A cell's record in cells/CELL.toml."""
+"""A cell's record in cells/CELL.toml: its LEF class, signal pins and complementary pairs."""
 
 import tomllib
 from dataclasses import dataclass
@@ -8,7 +8,7 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 # LEF's core classes
 CLASSES = ("CORE", "CORE FEEDTHRU", "CORE TIEHIGH", "CORE TIELOW", "CORE SPACER", "CORE ANTENNACELL", "CORE WELLTAP")
-KEYS = {"class"}
+KEYS = {"class", "pins", "pairs"}
 
 
 class RecordError(ValueError):
@@ -19,6 +19,16 @@ class RecordError(ValueError):
 class Record:
     path: Path
     lef_class: str
+    pins: tuple = ()
+    pairs: tuple = ()
+
+
+def _names(value, path, what):
+    if not isinstance(value, list) or not all(isinstance(name, str) and name for name in value):
+        raise RecordError(f"{path}: {what} must be a list of pin names")
+    if len(set(value)) != len(value):
+        raise RecordError(f"{path}: {what} names a pin twice")
+    return tuple(value)
 
 
 def read(path):
@@ -40,7 +50,17 @@ def read(path):
         raise RecordError(f"{path}: [cell] gives no class")
     if cell["class"] not in CLASSES:
         raise RecordError(f"{path}: class {cell['class']!r} is none of {', '.join(CLASSES)}")
-    return Record(path, cell["class"])
+
+    pins = _names(cell.get("pins", []), path, "pins")
+    pairs = []
+    for pair in cell.get("pairs", []):
+        pair = _names(pair, path, "a pair")
+        if len(pair) != 2:
+            raise RecordError(f"{path}: a pair must name two pins, not {list(pair)}")
+        if missing := [name for name in pair if name not in pins]:
+            raise RecordError(f"{path}: pair {list(pair)} names {missing[0]}, which is not in pins")
+        pairs.append(pair)
+    return Record(path, cell["class"], pins, tuple(pairs))
 
 
 def load(name, folder=CELLS):

@@ -1,0 +1,513 @@
+"""The placer: draws a logic cell from its CDL and the [place] tables of its placement file."""
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .layout import Drawing, LayoutError, centred, contacts, frame, li1_rail_edges
+from .template import PIN_TRACKS, TRACKS, half
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+SUPPLY = {"n": "VGND", "p": "VPWR"}
+PADS = ("h", "v", "side")
+
+# keys of each table in [place]
+PLACE_KEYS = {"sites", "chain", "shared", "contact", "bar", "wire"}
+CHAIN_KEYS = {"row", "column", "devices", "start", "extents"}
+CONTACT_KEYS = {"gate", "track", "reach", "pad", "row", "net"}
+BAR_KEYS = {"gates", "track", "net"}
+WIRE_KEYS = {"net", "layer", "path", "vias"}
+
+
+class PlacementError(LayoutError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    width: int           # nm
+
+
+def read_devices(path, cell):
+    """The MOS devices of .SUBCKT cell in a CDL file, by instance name."""
+    text = Path(path).read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text)
+    if not body:
+        raise PlacementError(f"{path}: no .SUBCKT {cell}")
+    devices = {}
+    for line in body[0].splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "Mm":
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if len(words) < 6 or "w" not in sizes:
+            raise PlacementError(f"{path}: {words[0]} is not a device line with W")
+        try:
+            width = round(float(sizes["w"]) * 1000)
+        except ValueError:
+            raise PlacementError(f"{path}: {words[0]} has no readable W") from None
+        devices[words[0]] = Device(words[0], words[1], words[2], words[3], width)
+    return devices
+
+
+def read_place(path):
+    """The [place] table of a placement file, checked for shape but not for sense."""
+    path = Path(path)
+    try:
+        with path.open("rb") as file:
+            data = tomllib.load(file)
+    except FileNotFoundError:
+        raise PlacementError(f"{path}: no such placement file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise PlacementError(f"{path}: not TOML ({error})") from None
+    place = data.get("place")
+    if not isinstance(place, dict):
+        raise PlacementError(f"{path}: no [place] table")
+    for table, keys, what in ((place, PLACE_KEYS, "[place]"),
+                              *((t, CHAIN_KEYS, "a chain") for t in place.get("chain", [])),
+                              *((t, CONTACT_KEYS, "a contact") for t in place.get("contact", [])),
+                              *((t, BAR_KEYS, "a bar") for t in place.get("bar", [])),
+                              *((t, WIRE_KEYS, "a wire") for t in place.get("wire", []))):
+        if not isinstance(table, dict):
+            raise PlacementError(f"{path}: {what} is not a table")
+        if unknown := sorted(set(table) - keys):
+            raise PlacementError(f"{path}: unknown key {', '.join(unknown)} in {what}")
+    if not isinstance(place.get("sites"), int) or place["sites"] < 1:
+        raise PlacementError(f"{path}: [place] needs sites, a whole number of sites")
+    return place
+
+
+class Cell:
+    """The shapes of one cell as the placer builds them, with the net of each piece of metal."""
+
+    def __init__(self, name, template, sites):
+        self.name, self.t = name, template
+        self.drawing = Drawing(name, sites * template.site, template.height)
+        self.sites = sites
+        self.metal = []          # (layer, box, net or None, what)
+        self.vias = []           # (box, what)
+        self.gates = {}          # (row, boundary) -> [low, high] of the gate's poly
+        self.diffusion = {}      # row -> list of (left, bottom, right, top)
+        self.npc = []            # poly licons
+        self.shared = set()      # boundaries whose n and p gates are one poly
+
+    def column(self, i):
+        return self.t.column_x0 + i * self.t.site
+
+    def boundary(self, b):
+        return b * self.t.site
+
+    def track(self, j):
+        return self.t.track_y[j]
+
+    def add(self, layer, box, net=None, what=""):
+        self.drawing.box(layer, *box)
+        if layer in ("li1", "met1"):
+            self.metal.append((layer, box, net, what))
+        return box
+
+
+# chains
+
+def chain_nets(cell, chain, devices, where):
+    """The diffusion nets of a chain, left to right, from its devices' drains and sources."""
+    names = chain.get("devices")
+    if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
+        raise PlacementError(f"{where}: devices must be a list of device names")
+    for name in names:
+        if name not in devices:
+            raise PlacementError(f"{where}: no device {name} in the CDL")
+    chosen = [devices[n] for n in names]
+    ends = [{d.drain, d.source} for d in chosen]
+    for left, right, a, b in zip(ends, ends[1:], names, names[1:]):
+        if not left & right:
+            raise PlacementError(f"{where}: neighbours {a} and {b} share no net")
+
+    start = chain.get("start")
+    if start is not None and start not in ends[0]:
+        raise PlacementError(f"{where}: start {start} is no drain or source of {names[0]}")
+    if start is None:
+        first = chosen[0]
+        options = [first.source, first.drain]
+        if len(chosen) > 1:
+            options = [net for net in options if (ends[0] - {net} or {net}) & ends[1]]
+        start = options[0]
+
+    nets = [start]
+    for device, name in zip(chosen, names):
+        if nets[-1] not in (device.drain, device.source):
+            raise PlacementError(f"{where}: {name} does not continue the chain from {nets[-1]}")
+        nets.append(device.source if nets[-1] == device.drain else device.drain)
+    return nets, chosen
+
+
+def end_shift(t):
+    """How far a chain's end licon moves inward so that its diffusion keeps half the spacing."""
+    grid = t.rules.grid_nm
+    reach = t.site // 2 - t["licon.size"] // 2 - t["licon.diff_enclose"]
+    shift = max(0, half(t["diff.space"], grid) - reach)
+    if t.site // 2 - t["licon.size"] // 2 - t["poly.width"] // 2 - shift < t["licon.space_gate"]:
+        raise PlacementError("rule licon.space_gate (licon.11): a chain's end licon can't keep its gate spacing")
+    return shift
+
+
+def draw_chain(cell, chain, devices, where):
+    t = cell.t
+    row = chain.get("row")
+    if row not in SUPPLY:
+        raise PlacementError(f"{where}: row must be n or p")
+    first = chain.get("column")
+    if not isinstance(first, int):
+        raise PlacementError(f"{where}: column must be a whole number")
+    nets, chosen = chain_nets(cell, chain, devices, where)
+    widths = {d.width for d in chosen}
+    if len(widths) != 1:
+        raise PlacementError(f"{where}: devices of one chain must have one width, not {sorted(widths)} nm")
+    height = widths.pop()
+    if height < t.least_width:
+        raise PlacementError(f"{where}: width {height} nm is under the least drawn width {t.least_width} nm")
+    last = first + len(chosen)
+    if first < 0 or last >= cell.sites:
+        raise PlacementError(f"{where}: columns {first} to {last} leave the cell's {cell.sites} sites")
+
+    # diffusion
+    bottom, top = (t.gate_bottom, t.gate_bottom + height) if row == "n" else (t.gate_top - height, t.gate_top)
+    if top > t.ndiff_top and row == "n" or bottom < t.pdiff_bottom and row == "p":
+        raise PlacementError(f"{where}: a {height} nm chain crosses the n-well's margin")
+    size, enclose, shift = t["licon.size"], t["licon.diff_enclose"], end_shift(t)
+    left = cell.column(first) - size // 2 + shift - enclose
+    right = cell.column(last) + size // 2 - shift + enclose
+    cell.add("diff", (left, bottom, right, top))
+    cell.diffusion.setdefault(row, []).append((left, bottom, right, top))
+
+    # gates
+    for b in range(first + 1, last + 1):
+        x = cell.boundary(b)
+        if (row, b) in cell.gates:
+            raise PlacementError(f"{where}: two gates at boundary {b} in the {row} row")
+        cell.gates[(row, b)] = [bottom - t["poly.extend_gate"], top + t["poly.extend_gate"]]
+
+    # contacts
+    extents = chain.get("extents", {})
+    if not isinstance(extents, dict):
+        raise PlacementError(f"{where}: extents must map a contact's index to [low track, high track]")
+    end, li_end = t["licon.diff_enclose_end"], t["li1.enclose_licon_end"]
+    rail_low, rail_high = li1_rail_edges(t)
+    for index, net in enumerate(nets):
+        x = cell.column(first + index)
+        x0 = x - size // 2 + (shift if index == 0 else -shift if index == len(nets) - 1 else 0)
+        low, high = bottom + end, top - end
+        supply = net == SUPPLY[row]
+        if not supply and row == "n":
+            low = max(low, rail_low + t["li1.space"] + li_end)
+        if not supply and row == "p":
+            high = min(high, rail_high - t["li1.space"] - li_end)
+        if str(index) in extents:
+            span = extents[str(index)]
+            if not (isinstance(span, list) and len(span) == 2 and all(isinstance(j, int) and 0 <= j < TRACKS for j in span)):
+                raise PlacementError(f"{where}: extent of contact {index} must be [low track, high track]")
+            pitch = t.track_y[1] - t.track_y[0]
+            low = max(low, cell.track(span[0]) - pitch // 2)
+            high = min(high, cell.track(span[1]) + pitch // 2)
+        licons = [cell.add("licon1", (x0, y0, x0 + size, y1)) for y0, y1 in contacts(t.rules, low, high, f"{where}: contact {index} ({net})")]
+        strip_low, strip_high = licons[0][1] - li_end, licons[-1][3] + li_end
+        if supply:
+            strip_low, strip_high = (0, strip_high) if row == "n" else (strip_low, t.height)
+        cell.add("li1", (min(x0, x - size // 2), strip_low, max(x0 + size, x + size // 2), strip_high),
+                 net, f"contact {index} of {where}")
+
+
+# poly
+
+def gate_rows(cell, b, where):
+    rows = [row for row in SUPPLY if (row, b) in cell.gates]
+    if not rows:
+        raise PlacementError(f"{where}: no gate at boundary {b}")
+    return rows
+
+
+def reach_gate(cell, row, b, low, high):
+    span = cell.gates[(row, b)]
+    span[0], span[1] = min(span[0], low), max(span[1], high)
+
+
+def poly_pad(cell, x, y, where):
+    """A licon on poly at (x, y) with its poly and npc; returns the licon's box."""
+    t = cell.t
+    size, side, end = t["licon.size"], t["licon.poly_enclose"], t["licon.poly_enclose_end"]
+    licon = (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    cell.add("licon1", licon)
+    cell.add("poly", (licon[0] - side, licon[1] - end, licon[2] + side, licon[3] + end))
+    cell.npc.append(licon)
+    return licon
+
+
+def draw_contact(cell, contact, where):
+    t = cell.t
+    b, j = contact.get("gate"), contact.get("track")
+    if not isinstance(b, int) or not isinstance(j, int) or not 0 <= j < TRACKS:
+        raise PlacementError(f"{where}: gate and track must be whole numbers on the grid")
+    rows = gate_rows(cell, b, where)
+    row = contact.get("row", rows[0])
+    if row not in rows:
+        raise PlacementError(f"{where}: no {row} gate at boundary {b}")
+    if len(rows) == 2 and "row" not in contact and b not in cell.shared:
+        raise PlacementError(f"{where}: boundary {b} has an n and a p gate apart, so the contact must name its row")
+    pad = contact.get("pad", "h")
+    if pad not in PADS:
+        raise PlacementError(f"{where}: pad must be one of {', '.join(PADS)}")
+    reach = contact.get("reach")
+    if reach is not None and (not isinstance(reach, int) or reach not in (b - 1, b)):
+        raise PlacementError(f"{where}: reach must be a column beside boundary {b}")
+    if pad == "side" and reach is None:
+        raise PlacementError(f"{where}: a side pad needs a column to reach")
+
+    size, li_end = t["licon.size"], t["li1.enclose_licon_end"]
+    x, y = cell.boundary(b), cell.track(j)
+    if pad == "side":
+        # The licon sits beside the gate on the reach side, its edge at the gate's.
+        step = t["poly.width"] // 2 + size // 2
+        x += -step if reach == b - 1 else step
+    licon = poly_pad(cell, x, y, where)
+    reach_gate(cell, row, b, y, y)
+    if pad == "side":
+        cell.add("poly", (min(x, cell.boundary(b)), licon[1] - t["licon.poly_enclose_end"],
+                          max(x, cell.boundary(b)), licon[3] + t["licon.poly_enclose_end"]))
+
+    # li1: the licon's enclosure, on the track ('h') or across it ('v' and 'side'), and the reach
+    if pad == "h":
+        box = (licon[0] - li_end, licon[1], licon[2] + li_end, licon[3])
+    else:
+        box = (licon[0], licon[1] - li_end, licon[2], licon[3] + li_end)
+    if reach is not None:
+        column = cell.column(reach)
+        box = (min(box[0], column - size // 2), box[1], max(box[2], column + size // 2), box[3]) if pad == "h" else box
+        if pad != "h":
+            cell.add("li1", (min(licon[0], column - size // 2), y - size // 2, max(licon[2], column + size // 2), y + size // 2),
+                     contact.get("net"), where)
+    cell.add("li1", box, contact.get("net"), where)
+
+
+def draw_bar(cell, bar, where):
+    t = cell.t
+    gates, j = bar.get("gates"), bar.get("track")
+    if not (isinstance(gates, list) and len(gates) == 2 and all(isinstance(b, int) for b in gates)
+            and gates[1] == gates[0] + 1 and isinstance(j, int) and 0 <= j < TRACKS):
+        raise PlacementError(f"{where}: a bar joins two neighbouring gates, gates = [b, b + 1], on a track")
+    y = cell.track(j)
+    for b in gates:
+        for row in gate_rows(cell, b, where):
+            reach_gate(cell, row, b, y, y)
+    licon = poly_pad(cell, cell.column(gates[0]), y, where)
+    end = t["licon.poly_enclose_end"]
+    cell.add("poly", (cell.boundary(gates[0]) - t["poly.width"] // 2, licon[1] - end,
+                      cell.boundary(gates[1]) + t["poly.width"] // 2, licon[3] + end))
+    li_end = t["li1.enclose_licon_end"]
+    cell.add("li1", (licon[0] - li_end, licon[1], licon[2] + li_end, licon[3]), bar.get("net"), where)
+
+
+def draw_gates(cell):
+    t, half_width = cell.t, cell.t["poly.width"] // 2
+    for b in cell.shared:
+        if ("n", b) not in cell.gates or ("p", b) not in cell.gates:
+            raise PlacementError(f"{cell.name}: shared boundary {b} needs an n and a p gate")
+        n, p = cell.gates[("n", b)], cell.gates[("p", b)]
+        n[0], n[1] = min(n[0], p[0]), max(n[1], p[1])
+        p[0], p[1] = n
+    for (row, b), (low, high) in cell.gates.items():
+        if row == "p" and b in cell.shared:
+            continue
+        x = cell.boundary(b)
+        cell.add("poly", (x - half_width, low, x + half_width, high))
+
+
+def draw_npc(cell):
+    """npc over every poly licon, with boxes nearer than the npc spacing merged into one."""
+    t = cell.t
+    grow = t["npc.enclose_licon"]
+    boxes = [(a - grow, b - grow, c + grow, d + grow) for a, b, c, d in cell.npc]
+    merged = True
+    while merged:
+        merged = False
+        for i in range(len(boxes)):
+            for k in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[k]
+                gap = max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
+                if gap < t["npc.space"]:
+                    boxes[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                    del boxes[k]
+                    merged = True
+                    break
+            if merged:
+                break
+    for box in boxes:
+        for row in cell.diffusion.values():
+            for diff in row:
+                gap = max(box[0] - diff[2], diff[0] - box[2], box[1] - diff[3], diff[1] - box[3])
+                if gap < t["licon.space_npc"]:
+                    raise PlacementError(f"{cell.name}: npc around the poly contacts at {box} comes within "
+                                         f"{t['licon.space_npc']} nm of a diffusion (licon.4)")
+        cell.add("npc", box)
+
+
+# wires
+
+def on_grid(cell, point, where):
+    if not (isinstance(point, list) and len(point) == 2 and all(isinstance(n, int) and not isinstance(n, bool) for n in point)):
+        raise PlacementError(f"{where}: point {point!r} is not [column, track]")
+    i, j = point
+    if not (0 <= i < cell.sites and 0 <= j < TRACKS):
+        raise PlacementError(f"{where}: point [{i}, {j}] leaves the grid of {cell.sites} columns and {TRACKS} tracks")
+    return cell.column(i), cell.track(j)
+
+
+def draw_wire(cell, wire, where):
+    t = cell.t
+    net, layer, path = wire.get("net"), wire.get("layer"), wire.get("path")
+    if not isinstance(net, str) or not net:
+        raise PlacementError(f"{where}: a wire needs a net")
+    if layer not in ("li1", "met1"):
+        raise PlacementError(f"{where}: layer must be li1 or met1")
+    if not isinstance(path, list) or not path:
+        raise PlacementError(f"{where}: a wire needs a path of [column, track] points")
+    points = [on_grid(cell, point, where) for point in path]
+
+    # li1 at its least width; met1 as wide as an mcon's enclosure, ends past a via by the end enclosure
+    if layer == "li1":
+        side = along = t["li1.width"] // 2
+    else:
+        side = t["mcon.size"] // 2 + t["met1.enclose_mcon"]
+        along = t["mcon.size"] // 2 + t["met1.enclose_mcon_end"]
+    for (x0, y0), (x1, y1) in zip(points, points[1:] or points):
+        if x0 != x1 and y0 != y1:
+            raise PlacementError(f"{where}: segment from ({x0}, {y0}) to ({x1}, {y1}) nm runs off the grid's lines")
+        if y0 == y1:
+            box = (min(x0, x1) - along, y0 - side, max(x0, x1) + along, y0 + side)
+        else:
+            box = (x0 - side, min(y0, y1) - along, x0 + side, max(y0, y1) + along)
+        cell.add(layer, box, net, where)
+
+    vias = wire.get("vias", [])
+    if vias and layer != "met1":
+        raise PlacementError(f"{where}: only a met1 wire has vias")
+    size = t["mcon.size"]
+    for point in vias:
+        x, y = on_grid(cell, point, where)
+        if (x, y) not in points and not any(min(a[0], b[0]) <= x <= max(a[0], b[0]) and min(a[1], b[1]) <= y <= max(a[1], b[1])
+                                            for a, b in zip(points, points[1:])):
+            raise PlacementError(f"{where}: via {point} is not on the wire")
+        box = (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        cell.drawing.box("mcon", *box)
+        cell.add("li1", box, net, f"via {point} of {where}")
+        cell.vias.append((box, where))
+
+
+# nets
+
+def touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def pieces(cell):
+    """Metal joined by touching and by mcons, as lists of indices into cell.metal."""
+    parent = list(range(len(cell.metal)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, (layer_a, box_a, _, _) in enumerate(cell.metal):
+        for k in range(i + 1, len(cell.metal)):
+            layer_b, box_b, _, _ = cell.metal[k]
+            if layer_a == layer_b and touch(box_a, box_b):
+                parent[root(i)] = root(k)
+    for via, _ in cell.vias:
+        joined = [i for i, (_, box, _, _) in enumerate(cell.metal) if touch(box, via)]
+        for i in joined[1:]:
+            parent[root(i)] = root(joined[0])
+    groups = {}
+    for i in range(len(cell.metal)):
+        groups.setdefault(root(i), []).append(i)
+    return list(groups.values())
+
+
+def check_nets(cell):
+    """Refuse metal of two nets that touch: a wire that crosses another net's wire, contact or rail."""
+    for group in pieces(cell):
+        nets = {}
+        for i in group:
+            layer, _, net, what = cell.metal[i]
+            if net is not None:
+                nets.setdefault(net, []).append(f"{layer} {what}")
+        if len(nets) > 1:
+            (a, where_a), (b, where_b) = list(nets.items())[:2]
+            raise PlacementError(f"{cell.name}: nets {a} and {b} cross, at {where_a[0]} and {where_b[0]}")
+
+
+def label_pins(cell, pins):
+    """A pin shape over the li1 of each signal pin's net, labelled at an access point that no met1 covers."""
+    t = cell.t
+    groups = {}
+    for group in pieces(cell):
+        nets = {cell.metal[i][2] for i in group} - {None}
+        for net in nets:
+            groups.setdefault(net, []).extend(group)
+    blocked = [box for layer, box, net, _ in cell.metal if layer == "met1" and net not in ("VGND", "VPWR")]
+    order = sorted(PIN_TRACKS, key=lambda j: abs(j - 4))
+    for pin in pins:
+        shapes = [cell.metal[i][1] for i in groups.get(pin, []) if cell.metal[i][0] == "li1"]
+        if not shapes:
+            raise PlacementError(f"{cell.name}: pin {pin} has no li1")
+        points = [(x, t.track_y[j]) for j in order for x in t.columns(cell.drawing.width)
+                  if any(s[0] <= x <= s[2] and s[1] <= t.track_y[j] <= s[3] for s in shapes)]
+        free = [p for p in points if not any(b[0] <= p[0] <= b[2] and b[1] - t["met1.space"] <= p[1] <= b[3] + t["met1.space"]
+                                             for b in blocked)]
+        if not points:
+            raise PlacementError(f"{cell.name}: pin {pin} covers no access point")
+        x, y = (free or points)[0]
+        for box in shapes:
+            cell.drawing.box("li1.pin", *box)
+        cell.drawing.label("li1.label", pin, x, y)
+
+
+# the cell
+
+def draw(template, name, record, folder=CELLS):
+    """The Drawing of a logic cell from cells/NAME.cdl and cells/NAME.toml."""
+    folder = Path(folder)
+    place = read_place(folder / f"{name}.toml")
+    devices = read_devices(folder / f"{name}.cdl", name)
+    cell = Cell(name, template, place["sites"])
+    shared = place.get("shared", [])
+    if not isinstance(shared, list) or not all(isinstance(b, int) for b in shared):
+        raise PlacementError(f"{name}: shared must be a list of boundaries")
+    cell.shared = set(shared)
+
+    frame(cell.drawing, template)
+    grid = template.rules.grid_nm
+    for net, y in (("VGND", 0), ("VPWR", template.height)):
+        low, high = centred(y, template.rail_width, grid)
+        cell.metal.append(("met1", (0, low, cell.drawing.width, high), net, f"{net} rail"))
+        low, high = centred(y, template.li1_rail_width, grid)
+        cell.metal.append(("li1", (0, low, cell.drawing.width, high), net, f"{net} rail"))
+
+    for index, chain in enumerate(place.get("chain", [])):
+        draw_chain(cell, chain, devices, f"{name}: chain {index} ({chain.get('row')} row)")
+    for index, contact in enumerate(place.get("contact", [])):
+        draw_contact(cell, contact, f"{name}: contact {index} (gate {contact.get('gate')})")
+    for index, bar in enumerate(place.get("bar", [])):
+        draw_bar(cell, bar, f"{name}: bar {index} (gates {bar.get('gates')})")
+    draw_gates(cell)
+    draw_npc(cell)
+    for index, wire in enumerate(place.get("wire", [])):
+        draw_wire(cell, wire, f"{name}: wire {index} ({wire.get('net')}, {wire.get('layer')})")
+    check_nets(cell)
+    label_pins(cell, record.pins)
+    return cell.drawing
