@@ -114,6 +114,23 @@ class Run:
         return SWEEP / f"{tag}{self.family}_w{self.width}_t{temp}c"
 
 
+@dataclass(frozen=True)
+class Result:
+    run: Run
+    figures: dict            # {transition name: flip time in s} over those that settle
+    never: tuple             # names of the transitions that never settle
+
+    @property
+    def worst(self):
+        """(transition name, flip time in s), or None if a transition never settles."""
+        return None if self.never else flip.worst(self.figures)
+
+    def worst_of(self, switching):
+        """The longest flip time in s with input switching ("A" or "B"), or None if one never settles."""
+        names = [case.name for case in CASES if case.switching == switching]
+        return None if set(names) & set(self.never) else max(self.figures[name] for name in names)
+
+
 def cell_subckt(widths):
     """The committed CDL as an ngspice subcircuit: each M device an X instance of the kit's subcircuit,
     widths overridden from {device: W in um}, and AD, AS, PD and PS added."""
@@ -162,12 +179,13 @@ def transition(case, index):
 def measures(case, index):
     """meas statements for the cross-check: the pair's crossing and each output's last crossing of the
     edge of its final band."""
-    t = transition(case, index)
-    lines = [f"meas tran cross{index} when {t.pair[0]}={t.pair[1]}"]
-    for name, rail in t.outputs:
-        edge = rail - flip.BAND * VDD if rail > 0 else rail + flip.BAND * VDD
-        node = name[2:-1]
-        lines.append(f"meas tran settle_{node} when {name}={edge:g} cross=last")
+    a, b = case.last
+    x = a ^ b
+    pair = ("a", "an") if case.switching == "A" else ("b", "bn")
+    lines = [f"meas tran cross{index} when v({pair[0]}{index})=v({pair[1]}{index})"]
+    for node, high in (("x", x), ("xn", 1 - x)):
+        edge = (1 - flip.BAND) * VDD if high else flip.BAND * VDD
+        lines.append(f"meas tran settle_{node}{index} when v({node}{index})={edge:g} cross=last")
     return lines
 
 
@@ -191,7 +209,9 @@ def deck(run):
             f"Van{index} an{index} 0 {source(1 - a0, 1 - a1)}",
             f"Vb{index} b{index} 0 {source(b0, b1)}",
             f"Vbn{index} bn{index} 0 {source(1 - b0, 1 - b1)}",
-            f"X{index} a{index} an{index} b{index} bn{index} 0 0 vpwr{index} vpwr{index} x{index} xn{index} {CELL}",
+            # pins A A_N B B_N VGND VNB VPB VPWR X X_N
+            f"X{index} a{index} an{index} b{index} bn{index} 0 0 vpwr{index} vpwr{index} x{index} xn{index} "
+            f"{CELL}",
             f"Cx{index} x{index} 0 {LOAD}",
             f"Cxn{index} xn{index} 0 {LOAD}",
         ]
@@ -201,7 +221,7 @@ def deck(run):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=12",
+        "option numdgt=9",
         "op",
         f"print {supplies} > quiescent.txt",
         f"tran {run.step:g} {stop:g} 0 {run.step:g}",
@@ -247,15 +267,15 @@ def quiescent(run):
 
 
 def measure(run):
-    """(worst (transition name, flip time in s) or None if a transition never settles, {name: flip time},
-    names of the transitions that never settle)."""
+    """The run's flip times; a transition that never settles is listed as such, and anything else that
+    can't be measured raises."""
     figures, never = {}, []
     for index, case in enumerate(CASES, 1):
         try:
             figures.update(flip.flips([(transition(case, index), run.folder / f"{case.stem}.txt")], VDD))
         except flip.NeverSettles:
             never.append(case.name)
-    return (None if never else flip.worst(figures)), figures, never
+    return Result(run, figures, tuple(never))
 
 
 def meas_results(run):
@@ -287,7 +307,7 @@ def main(argv=None):
     print(f"{len(runs)} runs under {SWEEP}, {args.jobs} at once", flush=True)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         done = list(pool.map(simulate, runs))
-    results = {(run.family, run.width, run.temp): (run, *measure(run)) for run in done}
+    results = {(run.family, run.width, run.temp): measure(run) for run in done}
 
     print()
     print(f"{CELL} flip at {CORNER}, {VDD} V, {LOAD}F loads; family a: MP2/MP3 = pull-ups, "
@@ -298,51 +318,66 @@ def main(argv=None):
         for width in WIDTHS:
             cells = []
             for temp in TEMPS:
-                _, worst, _, _ = results[(family, width, temp)]
+                worst = results[(family, width, temp)].worst
                 cells.append(picoseconds(worst[1]) if worst else "never flips")
             print(f"{family:<7} {width:>7}" + "".join(f" {cell:>16}" for cell in cells))
 
-    print()
-    for (family, width, temp), (_, worst, _, never) in results.items():
-        if worst:
-            print(f"{family} {width} um {temp} C: worst transition {worst[0]}")
-        else:
-            print(f"{family} {width} um {temp} C: never settles on {'; '.join(never)}")
+    print("\nworst with A switching / with B switching, and transitions that never settle")
+    for (family, width, temp), result in results.items():
+        sides = " / ".join(picoseconds(figure) if (figure := result.worst_of(side)) else "never flips"
+                           for side in "AB")
+        never = f", never settles: {'; '.join(result.never)}" if result.never else ""
+        print(f"  {family} {width:>4} um {temp:>4} C: {sides}{never}")
 
-    flipping = [width for width in WIDTHS if all(results[("a", width, temp)][1] for temp in TEMPS)]
+    flipping = [width for width in WIDTHS if all(results[("a", width, temp)].worst for temp in TEMPS)]
     if not flipping:
         print("\nno width of family a flips at both temperatures")
         return 1
 
     def slower(width):
-        return max((results[("a", width, temp)][1][1], temp) for temp in TEMPS)
+        return max((results[("a", width, temp)].worst[1], temp) for temp in TEMPS)
 
     best = min(flipping, key=lambda width: slower(width)[0])
     figure, temp = slower(best)
     print(f"\nfastest of family a: W = {best} um, {picoseconds(figure)} worst of the two temperatures "
           f"(at {temp} C)")
     for each in TEMPS:
-        currents = quiescent(results[("a", best, each)][0])
+        currents = quiescent(results[("a", best, each)].run)
         states = ", ".join(f"AB={a}{b} {current * 1e9:.3g} nA" for (a, b), current in sorted(currents.items()))
         print(f"  quiescent supply current at {each} C: worst {max(currents.values()) * 1e9:.3g} nA ({states})")
 
     if args.cross_check:
-        check = Run("a", best, best, temp, step=STEP / 4, cross_check=True)
-        print(f"\ncross-check: {check.folder.relative_to(ROOT)}, time step {check.step:g} s, meas statements",
-              flush=True)
-        simulate(check)
-        measured = results[("a", best, temp)][2]
-        again = meas_results(check)
-        print(f"  {'transition':<16} {'flip.py':>10} {'meas':>10} {'diff':>7}")
-        for case in CASES:
-            first, second = measured[case.name], again[case.name]
-            print(f"  {case.name:<16} {picoseconds(first):>10} {picoseconds(second):>10} "
-                  f"{(second - first) / first:>+7.2%}")
-        name, value = flip.worst(again)
-        print(f"  worst: flip.py {picoseconds(figure)} ({results[('a', best, temp)][1][0]}), "
-              f"meas {picoseconds(value)} ({name}), {(value - figure) / figure:+.2%}")
+        cross_check(results[("a", best, temp)])
     return 0
 
 
+def cross_check(result):
+    """Re-run the result's deck with a time step four times finer and measure each flip with meas."""
+    run = result.run
+    check = Run(run.family, run.width, run.inverter_pfet, run.temp, step=run.step / 4, cross_check=True)
+    print(f"\ncross-check of family {run.family}, W = {run.width} um, {run.temp} C: meas statements at a time "
+          f"step of {check.step:g} s against flip.py at {run.step:g} s ({check.folder.relative_to(ROOT)})",
+          flush=True)
+    simulate(check)
+    again = meas_results(check)
+    print(f"  {'transition':<16} {'flip.py':>10} {'meas':>10} {'diff':>8}")
+    for case in CASES:
+        first, second = result.figures[case.name], again[case.name]
+        print(f"  {case.name:<16} {first * 1e12:>7.2f} ps {second * 1e12:>7.2f} ps "
+              f"{(second - first) / first:>+8.3%}")
+    name, figure = result.worst
+    value = flip.worst(again)[1]
+    print(f"  worst: flip.py {figure * 1e12:.2f} ps ({name}), meas {value * 1e12:.2f} ps, "
+          f"{(value - figure) / figure:+.3%}")
+
+
+def command_line():
+    try:
+        return main()
+    except (SweepError, flip.FlipError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command_line())

@@ -95,16 +95,20 @@ First review
        and the met1 pad of via1 is 0.26 um tall, which leaves 0.11 um where met1 needs 0.14 um.
      - Medium
      - Both pins of a pair sit on one met1 track, one site (0.48 um) apart.
-     - A test over every LEF pair, which waits for the first dual-rail cell. Not built yet
-       (``plan:test:pin_pairs``). The pin access points of the row template (``itasc/template.py``) are
-       on those tracks.
+     - ``test_every_complementary_pair_sits_on_one_track_one_site_apart`` in ``tests/test_placer.py``
+       reads every committed LEF (``itasc/pins.py``) and finds each pair's access points side by side on
+       one track, clear of the cell's met1. ``test_the_pair_check_takes_only_neighbouring_columns_on_one_track``
+       refuses a pair two sites apart and a pair at one x on the next track, in both orders. The planted
+       LEF fault moves the xor2's X one site off its shape, and sign-off's lef check catches it. The routed
+       block is to come (``plan:block:carry4``).
    * - DR11, no model below 0.42 um
      - The deck allows a 0.36 um nfet in standard cells, but the combined models have no bin below
        0.42 um, and ngspice stops with "could not find a valid modelname".
      - Not rated (found while planning)
      - The least drawn width is 0.42 um, the rule table's ``diff.gate_width`` entry, which the template
-       reads. The inv_1 generator refuses a narrower device.
-     - ``tests/test_cells.py`` (a 0.40 um device is refused and a 0.42 um device is drawn). Later, the
+       reads. The placer refuses a chain of narrower devices.
+     - ``tests/test_cells.py`` (a 0.415 um device is refused and a 0.42 um device is drawn) and
+       ``tests/test_placer.py`` (a 0.415 um output nfet in the xor2 is refused). Later, the
        characterisation of every cell (``plan:characteriser``).
 
 Review of the cell generator, taps and implants
@@ -126,8 +130,11 @@ Review of the cell generator, taps and implants
      - High
      - Cells are data drawn by one placer, with met1 jumpers (OBS in the LEF) where li1 can't cross, and
        each DCVS stick diagram is drawn by hand first. The placer refuses li1 nets that cross.
-     - Not built yet. The placer and the xor2 are ``plan:cell:itasc_dcvs_xor2_1``, with its placer tests
-       and lvs to come with it.
+     - The xor2's stick diagram in ``doc/cells.rst``, with a0 and a1 joined by met1 jumpers on tracks 1
+       and 2, and n1 and n2 carried in met1 over the tree and the outputs. Sign-off's lvs, drc and lef pass
+       on the xor2. ``test_two_nets_that_cross_are_refused`` in ``tests/test_placer.py`` has four crossing
+       cases (li1 over li1, li1 over a contact, a jog onto another contact, met1 onto another jumper), and
+       ``test_a_wire_one_track_clear_of_another_net_is_drawn`` the case just clear.
    * - DR13, rail bands half an implant deep
      - Bands of 0.19 um inside the cell pass where two rows share a rail but fail nsdm.2 and psdm.2
        (0.19 against 0.38 um) at an outer rail, as in sign-off's lone row of tap, cell and tap.
@@ -145,7 +152,11 @@ Review of the cell generator, taps and implants
      - Medium
      - Tree inputs are contacted on track 4, and complementary gates sit two or more sites apart or strap
        a pin to another track.
-     - Not built yet (``plan:cell:itasc_dcvs_xor2_1``, ``plan:test:pin_pairs``).
+     - In the xor2, A, B and B_N are contacted on track 4. A_N is on track 5, because each tree chain
+       holds three gates in a row and neighbouring gates can't share a track, and licon.9 does not apply
+       there since the p row above the tree is empty (``doc/cells.rst``). B and B_N, two sites apart across
+       the break between the tree's chains, reach neighbouring columns on track 4, and A and A_N are side by
+       side on track 5. Sign-off's drc passes on the xor2, and the pair test of DR10 covers the pins.
    * - DR15, the G/P fault lost its target
      - A fault that patched the ao21's generator has nothing to patch once the placer draws the cell, and a
        swap of G and P in the chain order draws another legal cell that passes lvs.
@@ -175,8 +186,8 @@ Review of the cell generator, taps and implants
        from a row's start) so that D plus the tap's half-width stays under 15 um, which gives 14.4 um.
      - ``tests/test_latchup.py`` runs OpenROAD's tapcell (26Q2) on 1, 2 and 5 rows of 100 and 249 sites
        and measures the worst distance from inv_1's diffusion to a tap licon of its well, at the start
-       of a row in every case: 14.50 um at D, 14.98 um at D plus one site and 15.46 um at D plus two
-       sites. D plus one site still passes, because the diffusion starts 0.14 um in from the cell's
+       of a row in every case: 14.505 um at D, 14.985 um at D plus one site and 15.465 um at D plus two
+       sites. D plus one site still passes, because the diffusion starts 0.135 um in from the cell's
        side, so that case is a listed miss (``own:test:latchup_one_site_more``).
        ``tests/test_template.py`` moves D with the latch-up entry. The routed block's Magic DRC will
        confirm it (``plan:block:carry4``).

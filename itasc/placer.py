@@ -35,7 +35,10 @@ class Device:
 
 def read_devices(path, cell):
     """The MOS devices of .SUBCKT cell in a CDL file, by instance name."""
-    text = Path(path).read_text()
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise PlacementError(f"{path}: the schematic can't be read ({error.strerror})") from None
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text)
     if not body:
         raise PlacementError(f"{path}: no .SUBCKT {cell}")
@@ -105,6 +108,13 @@ class Cell:
     def track(self, j):
         return self.t.track_y[j]
 
+    def span(self, centre, size):
+        """(low, high) of a length centred on centre, on the grid."""
+        return centred(centre, size, self.t.rules.grid_nm)
+
+    def square(self, x, y, size):
+        return (*self.span(x, size)[:1], *self.span(y, size)[:1], *self.span(x, size)[1:], *self.span(y, size)[1:])
+
     def add(self, layer, box, net=None, what=""):
         self.drawing.box(layer, *box)
         if layer in ("li1", "met1"):
@@ -114,7 +124,7 @@ class Cell:
 
 # chains
 
-def chain_nets(cell, chain, devices, where):
+def chain_nets(chain, devices, where):
     """The diffusion nets of a chain, left to right, from its devices' drains and sources."""
     names = chain.get("devices")
     if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
@@ -146,13 +156,13 @@ def chain_nets(cell, chain, devices, where):
     return nets, chosen
 
 
-def end_shift(t):
+def end_shift(t, where):
     """How far a chain's end licon moves inward so that its diffusion keeps half the spacing."""
     grid = t.rules.grid_nm
-    reach = t.site // 2 - t["licon.size"] // 2 - t["licon.diff_enclose"]
-    shift = max(0, half(t["diff.space"], grid) - reach)
-    if t.site // 2 - t["licon.size"] // 2 - t["poly.width"] // 2 - shift < t["licon.space_gate"]:
-        raise PlacementError("rule licon.space_gate (licon.11): a chain's end licon can't keep its gate spacing")
+    low, high = centred(t.site // 2, t["licon.size"], grid)
+    shift = max(0, half(t["diff.space"], grid) - (low - t["licon.diff_enclose"]))
+    if t.site - t["poly.width"] // 2 - high - shift < t["licon.space_gate"]:
+        raise PlacementError(f"{where}: rule licon.space_gate (licon.11): a chain's end licon can't keep its gate spacing")
     return shift
 
 
@@ -164,7 +174,7 @@ def draw_chain(cell, chain, devices, where):
     first = chain.get("column")
     if not isinstance(first, int):
         raise PlacementError(f"{where}: column must be a whole number")
-    nets, chosen = chain_nets(cell, chain, devices, where)
+    nets, chosen = chain_nets(chain, devices, where)
     widths = {d.width for d in chosen}
     if len(widths) != 1:
         raise PlacementError(f"{where}: devices of one chain must have one width, not {sorted(widths)} nm")
@@ -179,9 +189,9 @@ def draw_chain(cell, chain, devices, where):
     bottom, top = (t.gate_bottom, t.gate_bottom + height) if row == "n" else (t.gate_top - height, t.gate_top)
     if top > t.ndiff_top and row == "n" or bottom < t.pdiff_bottom and row == "p":
         raise PlacementError(f"{where}: a {height} nm chain crosses the n-well's margin")
-    size, enclose, shift = t["licon.size"], t["licon.diff_enclose"], end_shift(t)
-    left = cell.column(first) - size // 2 + shift - enclose
-    right = cell.column(last) + size // 2 - shift + enclose
+    size, enclose, shift = t["licon.size"], t["licon.diff_enclose"], end_shift(t, where)
+    left = cell.span(cell.column(first), size)[0] + shift - enclose
+    right = cell.span(cell.column(last), size)[1] - shift + enclose
     cell.add("diff", (left, bottom, right, top))
     cell.diffusion.setdefault(row, []).append((left, bottom, right, top))
 
@@ -200,7 +210,7 @@ def draw_chain(cell, chain, devices, where):
     rail_low, rail_high = li1_rail_edges(t)
     for index, net in enumerate(nets):
         x = cell.column(first + index)
-        x0 = x - size // 2 + (shift if index == 0 else -shift if index == len(nets) - 1 else 0)
+        x0 = cell.span(x, size)[0] + (shift if index == 0 else -shift if index == len(nets) - 1 else 0)
         low, high = bottom + end, top - end
         supply = net == SUPPLY[row]
         if not supply and row == "n":
@@ -218,7 +228,8 @@ def draw_chain(cell, chain, devices, where):
         strip_low, strip_high = licons[0][1] - li_end, licons[-1][3] + li_end
         if supply:
             strip_low, strip_high = (0, strip_high) if row == "n" else (strip_low, t.height)
-        cell.add("li1", (min(x0, x - size // 2), strip_low, max(x0 + size, x + size // 2), strip_high),
+        column = cell.span(x, t["li1.width"])
+        cell.add("li1", (min(x0, column[0]), strip_low, max(x0 + size, column[1]), strip_high),
                  net, f"contact {index} of {where}")
 
 
@@ -236,11 +247,10 @@ def reach_gate(cell, row, b, low, high):
     span[0], span[1] = min(span[0], low), max(span[1], high)
 
 
-def poly_pad(cell, x, y, where):
-    """A licon on poly at (x, y) with its poly and npc; returns the licon's box."""
+def poly_pad(cell, licon):
+    """A licon on poly with its poly pad, noted for npc; returns the licon's box."""
     t = cell.t
-    size, side, end = t["licon.size"], t["licon.poly_enclose"], t["licon.poly_enclose_end"]
-    licon = (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    side, end = t["licon.poly_enclose"], t["licon.poly_enclose_end"]
     cell.add("licon1", licon)
     cell.add("poly", (licon[0] - side, licon[1] - end, licon[2] + side, licon[3] + end))
     cell.npc.append(licon)
@@ -268,16 +278,22 @@ def draw_contact(cell, contact, where):
         raise PlacementError(f"{where}: a side pad needs a column to reach")
 
     size, li_end = t["licon.size"], t["li1.enclose_licon_end"]
-    x, y = cell.boundary(b), cell.track(j)
+    y = cell.track(j)
+    licon = cell.square(cell.boundary(b), y, size)
     if pad == "side":
-        # The licon sits beside the gate on the reach side, its edge at the gate's.
-        step = t["poly.width"] // 2 + size // 2
-        x += -step if reach == b - 1 else step
-    licon = poly_pad(cell, x, y, where)
+        # The licon sits beside the gate on the reach side, but keeps the npc and poly margins of the
+        # cell's side, overlapping the gate where it must.
+        keep = max(t.npc_margin + t["npc.enclose_licon"], t.poly_margin + t["licon.poly_enclose"])
+        gate = cell.span(cell.boundary(b), t["poly.width"])
+        if reach == b - 1:
+            left = max(gate[0] - size, keep)
+        else:
+            left = min(gate[1], cell.drawing.width - keep - size)
+        if left - t["licon.poly_enclose"] > gate[1] or left + size + t["licon.poly_enclose"] < gate[0]:
+            raise PlacementError(f"{where}: the side pad can't reach its gate and keep the margins of the cell's side")
+        licon = (left, licon[1], left + size, licon[3])
+    poly_pad(cell, licon)
     reach_gate(cell, row, b, y, y)
-    if pad == "side":
-        cell.add("poly", (min(x, cell.boundary(b)), licon[1] - t["licon.poly_enclose_end"],
-                          max(x, cell.boundary(b)), licon[3] + t["licon.poly_enclose_end"]))
 
     # li1: the licon's enclosure, on the track ('h') or across it ('v' and 'side'), and the reach
     if pad == "h":
@@ -286,10 +302,11 @@ def draw_contact(cell, contact, where):
         box = (licon[0], licon[1] - li_end, licon[2], licon[3] + li_end)
     if reach is not None:
         column = cell.column(reach)
-        box = (min(box[0], column - size // 2), box[1], max(box[2], column + size // 2), box[3]) if pad == "h" else box
-        if pad != "h":
-            cell.add("li1", (min(licon[0], column - size // 2), y - size // 2, max(licon[2], column + size // 2), y + size // 2),
-                     contact.get("net"), where)
+        strip = cell.span(column, t["li1.width"])
+        if pad == "h":
+            box = (min(box[0], strip[0]), box[1], max(box[2], strip[1]), box[3])
+        else:
+            cell.add("li1", (min(licon[0], strip[0]), licon[1], max(licon[2], strip[1]), licon[3]), contact.get("net"), where)
     cell.add("li1", box, contact.get("net"), where)
 
 
@@ -303,7 +320,7 @@ def draw_bar(cell, bar, where):
     for b in gates:
         for row in gate_rows(cell, b, where):
             reach_gate(cell, row, b, y, y)
-    licon = poly_pad(cell, cell.column(gates[0]), y, where)
+    licon = poly_pad(cell, cell.square(cell.column(gates[0]), y, t["licon.size"]))
     end = t["licon.poly_enclose_end"]
     cell.add("poly", (cell.boundary(gates[0]) - t["poly.width"] // 2, licon[1] - end,
                       cell.boundary(gates[1]) + t["poly.width"] // 2, licon[3] + end))
@@ -346,6 +363,9 @@ def draw_npc(cell):
             if merged:
                 break
     for box in boxes:
+        if min(box[0], cell.drawing.width - box[2]) < t.npc_margin:
+            raise PlacementError(f"{cell.name}: npc around the poly contacts at {box} comes within {t.npc_margin} nm "
+                                 f"of the cell's side, where a mirrored neighbour's npc may be (npc.2)")
         for row in cell.diffusion.values():
             for diff in row:
                 gap = max(box[0] - diff[2], diff[0] - box[2], box[1] - diff[3], diff[1] - box[3])
@@ -379,17 +399,17 @@ def draw_wire(cell, wire, where):
 
     # li1 at its least width; met1 as wide as an mcon's enclosure, ends past a via by the end enclosure
     if layer == "li1":
-        side = along = t["li1.width"] // 2
+        across = along = t["li1.width"]
     else:
-        side = t["mcon.size"] // 2 + t["met1.enclose_mcon"]
-        along = t["mcon.size"] // 2 + t["met1.enclose_mcon_end"]
+        across = t["mcon.size"] + 2 * t["met1.enclose_mcon"]
+        along = t["mcon.size"] + 2 * t["met1.enclose_mcon_end"]
     for (x0, y0), (x1, y1) in zip(points, points[1:] or points):
         if x0 != x1 and y0 != y1:
             raise PlacementError(f"{where}: segment from ({x0}, {y0}) to ({x1}, {y1}) nm runs off the grid's lines")
         if y0 == y1:
-            box = (min(x0, x1) - along, y0 - side, max(x0, x1) + along, y0 + side)
+            box = (cell.span(min(x0, x1), along)[0], cell.span(y0, across)[0], cell.span(max(x0, x1), along)[1], cell.span(y0, across)[1])
         else:
-            box = (x0 - side, min(y0, y1) - along, x0 + side, max(y0, y1) + along)
+            box = (cell.span(x0, across)[0], cell.span(min(y0, y1), along)[0], cell.span(x0, across)[1], cell.span(max(y0, y1), along)[1])
         cell.add(layer, box, net, where)
 
     vias = wire.get("vias", [])
@@ -401,7 +421,7 @@ def draw_wire(cell, wire, where):
         if (x, y) not in points and not any(min(a[0], b[0]) <= x <= max(a[0], b[0]) and min(a[1], b[1]) <= y <= max(a[1], b[1])
                                             for a, b in zip(points, points[1:])):
             raise PlacementError(f"{where}: via {point} is not on the wire")
-        box = (x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+        box = cell.square(x, y, size)
         cell.drawing.box("mcon", *box)
         cell.add("li1", box, net, f"via {point} of {where}")
         cell.vias.append((box, where))

@@ -1,12 +1,17 @@
 import copy
 import itertools
+import re
+import shutil
 
 import pytest
 
-from itasc import cells, template
+from itasc import cells, placer, record, template
 from itasc.layout import Drawing, LayoutError
+from itasc.placer import PlacementError
 
-NAMES = sorted(cells.GENERATORS)
+INV, XOR, TAP = "itasc_inv_1", "itasc_dcvs_xor2_1", "itasc_tapvpwrvgnd_1"
+NAMES = cells.NAMES
+SITES = {INV: 2, XOR: 14, TAP: 1}
 EDITS = [None, ("poly.space", "0.25"), ("met1.rail_width", "0.52"), ("nwell.enclose_pdiff", "0.20")]
 
 
@@ -20,8 +25,8 @@ def made(rules_with, committed):
     return make
 
 
-def draw(t):
-    return {name: generator(t) for name, generator in cells.GENERATORS.items()}
+def draw(t, names=NAMES):
+    return {name: cells.draw(t, name) for name in names}
 
 
 def size(box):
@@ -40,7 +45,21 @@ def edit_id(edit):
     return "committed" if edit is None else f"{edit[0]}={edit[1]}"
 
 
+def contains(outer, inner):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
 # Cell frame
+
+def test_every_cell_file_is_listed():
+    assert sorted(path.stem for path in placer.CELLS.glob("*.toml")) == sorted(NAMES)
+    assert sorted(NAMES) == sorted(SITES)
+
+
+def test_unknown_cell_is_refused(committed):
+    with pytest.raises(LayoutError, match="itasc_inv_2"):
+        cells.draw(committed, "itasc_inv_2")
+
 
 @pytest.mark.parametrize("edit", EDITS, ids=edit_id)
 def test_cells_are_whole_sites_inside_their_boundary(made, edit):
@@ -54,35 +73,33 @@ def test_cells_are_whole_sites_inside_their_boundary(made, edit):
 
 
 def test_committed_widths(committed):
-    drawings = draw(committed)
-    assert drawings["itasc_inv_1"].width == 960
-    assert drawings["itasc_tapvpwrvgnd_1"].width == 480
+    assert {name: drawing.width for name, drawing in draw(committed).items()} == {INV: 960, XOR: 6720, TAP: 480}
 
 
-def inv_1_width(t):
-    needed = 2 * t.diff_margin + 2 * (t["licon.diff_enclose"] + t["licon.size"] + t["licon.space_gate"]) + t["poly.width"]
-    return -(-needed // 480) * 480
-
-
-def test_inv_1_width_follows_its_formula(committed):
-    assert inv_1_width(committed) == 960
-    assert cells.inv_1(committed).width == 960
+def test_inv_1_devices(committed):
+    # Y's drain runs 0.27 um from the gate at 0.405 to 0.555 um
+    drawing = cells.draw(committed, INV)
+    assert sorted(drawing.shapes["diff"]) == [(135, 235, 825, 975), (135, 2095, 825, 3095)]
+    gate, = [box for box in drawing.shapes["poly"] if box[1] < 235 and box[3] > 3095]
+    assert gate == (405, 105, 555, 3225)
 
 
 # One edited rule at a time
 
-def test_poly_space_moves_the_devices(rules_with, committed):
-    before = cells.inv_1(committed)
-    after = cells.inv_1(template.make(rules_with("poly.space", "0.25")))
-    nfet_before, pfet_before = sorted(before.shapes["diff"], key=lambda box: box[1])
-    nfet_after, pfet_after = sorted(after.shapes["diff"], key=lambda box: box[1])
+@pytest.mark.parametrize("name", cells.PLACED)
+def test_poly_space_moves_the_devices(rules_with, committed, name):
+    t = template.make(rules_with("poly.space", "0.25"))
+    before, after = cells.draw(committed, name), cells.draw(t, name)
 
     assert lowest(after.shapes["poly"]) == lowest(before.shapes["poly"]) + 20 == 125
     assert highest(after.shapes["poly"]) == highest(before.shapes["poly"]) - 20 == 3205
-    assert nfet_after[1] == nfet_before[1] + 20 == 255
-    assert pfet_after[3] == pfet_before[3] - 20 == 3075
-    assert size(nfet_after) == size(nfet_before) == (680, 740)
-    assert size(pfet_after) == size(pfet_before) == (680, 1000)
+    assert lowest(after.shapes["diff"]) == 255 and highest(after.shapes["diff"]) == 3075
+
+    # n-diffusions rise and p-diffusions fall, each keeping its size
+    moved = [(x0, y0 + 20, x1, y1 + 20) if y1 < t.nwell_y else (x0, y0 - 20, x1, y1 - 20)
+             for x0, y0, x1, y1 in before.shapes["diff"]]
+    assert sorted(after.shapes["diff"]) == sorted(moved)
+    assert after.width == before.width == SITES[name] * 480
 
 
 def test_licon_size_sets_every_licon_in_the_committed_cells(committed):
@@ -99,43 +116,68 @@ def test_licon_size_sets_every_licon_in_the_tap(rules_with, committed):
     assert drawing.width == 480
 
 
-def test_largest_licon_that_keeps_inv_1_at_two_sites(rules_with):
+def test_licon_size_sets_every_licon_up_to_the_limit(rules_with, committed):
     t = template.make(rules_with("licon.size", "0.175"))
-    assert inv_1_width(t) == 960
-    for drawing in draw(t).values():
-        assert {size(box) for box in drawing.shapes["licon1"]} == {(175, 175)}
-    assert cells.inv_1(t).width == 960
+    before, after = draw(committed), draw(t)
+    for name in NAMES:
+        assert {size(box) for box in after[name].shapes["licon1"]} == {(175, 175)}, name
+        assert len(after[name].shapes["licon1"]) == len(before[name].shapes["licon1"]), name
+        assert after[name].width == SITES[name] * 480
 
 
-def test_licon_size_sets_every_licon_in_inv_1(rules_with):
-    t = template.make(rules_with("licon.size", "0.18"))
-    assert inv_1_width(t) == 1440
-    drawing = cells.inv_1(t)
-    assert drawing.width == 1440
-    assert {size(box) for box in drawing.shapes["licon1"]} == {(180, 180)}
+# licon.11 sets both limits. A chain's end licon moves in to keep the diffusion half the spacing from
+# the cell's side, and a larger licon or a wider spacing leaves it under 55 nm from its gate.
+LIMITS = [(("licon.size", "0.175"), ("licon.size", "0.18")), (("diff.space", "0.28"), ("diff.space", "0.29"))]
 
 
-def test_inv_1_stays_at_two_sites_up_to_the_limit(rules_with):
+@pytest.mark.parametrize("name", cells.PLACED)
+@pytest.mark.parametrize("edit", [limit for limit, _ in LIMITS], ids=edit_id)
+def test_placed_cells_keep_their_sites_up_to_the_limit(rules_with, name, edit):
+    t = template.make(rules_with(*edit))
+    drawing = cells.draw(t, name)
+    assert drawing.width == SITES[name] * 480
+    assert min(box[0] for box in drawing.shapes["diff"]) >= t.diff_margin
+    assert drawing.width - max(box[2] for box in drawing.shapes["diff"]) >= t.diff_margin
+
+
+def test_diffusion_sits_on_its_margin_at_the_spacing_limit(rules_with):
     t = template.make(rules_with("diff.space", "0.28"))
     assert t.diff_margin == 140
-    assert inv_1_width(t) == 960
-    assert cells.inv_1(t).width == 960
+    for name in cells.PLACED:
+        drawing = cells.draw(t, name)
+        assert min(box[0] for box in drawing.shapes["diff"]) == 140
+        assert drawing.width - max(box[2] for box in drawing.shapes["diff"]) == 140
 
 
-def test_inv_1_grows_to_three_sites_just_past_the_limit(rules_with):
-    t = template.make(rules_with("diff.space", "0.29"))
-    assert t.diff_margin == 145
-    assert inv_1_width(t) == 1440
-    assert cells.inv_1(t).width == 1440
+@pytest.mark.parametrize("name", cells.PLACED)
+@pytest.mark.parametrize("edit", [past for _, past in LIMITS], ids=edit_id)
+def test_placer_refuses_just_past_the_limit(rules_with, name, edit):
+    t = template.make(rules_with(*edit))
+    with pytest.raises(PlacementError, match=r"licon\.11"):
+        cells.draw(t, name)
+
+
+@pytest.mark.parametrize("name", cells.PLACED)
+@pytest.mark.parametrize("edit", [past for _, past in LIMITS], ids=edit_id)
+def test_refusal_past_the_limit_names_the_cell(rules_with, name, edit):
+    t = template.make(rules_with(*edit))
+    with pytest.raises(PlacementError, match=name):
+        cells.draw(t, name)
+
+
+def test_xor2_keeps_its_npc_clear_of_the_diffusion_up_to_the_limit(rules_with):
+    # The bar contacts stay on track 3 while the output nfets rise with the poly margin.
+    assert cells.draw(template.make(rules_with("poly.space", "0.30")), XOR).width == 6720
+    with pytest.raises(PlacementError, match=rf"{XOR}: npc .*licon\.4"):
+        cells.draw(template.make(rules_with("poly.space", "0.305")), XOR)
 
 
 def test_rail_width_sets_both_rails(rules_with):
     t = template.make(rules_with("met1.rail_width", "0.52"))
     for drawing in draw(t).values():
         rails = [(0, -260, drawing.width, 260), (0, 3070, drawing.width, 3590)]
-        assert sorted(drawing.shapes["met1"]) == rails
         assert sorted(drawing.shapes["met1.pin"]) == rails
-        assert all(box[3] - box[1] == 520 for box in rails)
+        assert sorted(box for box in drawing.shapes["met1"] if box[1] < 260 or box[3] > 3070) == rails
 
 
 def test_pdiff_enclosure_moves_the_well_edge(rules_with, committed):
@@ -147,17 +189,19 @@ def test_pdiff_enclosure_moves_the_well_edge(rules_with, committed):
         width = after[name].width
         assert new[1] == old[1] - 20 == t.nwell_y
         assert new == (-65, 1895, width + 65, 3395)
-    assert implant_edges(after["itasc_inv_1"], 0) == [1895]
+    for name in cells.PLACED:
+        assert implant_edges(after[name], 0) == implant_edges(after[name], after[name].width) == [1895]
 
 
-@pytest.mark.parametrize("edit", EDITS + [("met1.rail_width", "0.485"), ("licon.size", "0.175")], ids=edit_id)
+@pytest.mark.parametrize("edit", EDITS + [("met1.rail_width", "0.485"),
+                                          ("licon.size", "0.175")], ids=edit_id)
 def test_everything_is_on_the_grid(made, edit):
     t = made(edit)
     for drawing in draw(t).values():
         for layer, boxes in drawing.shapes.items():
-            assert all(value % 5 == 0 for box in boxes for value in box), layer
+            assert all(value % 5 == 0 for box in boxes for value in box), f"{drawing.name} {layer}"
         assert all(x % 5 == 0 and y % 5 == 0 for layer, text, x, y in drawing.labels)
-        rails = sorted(drawing.shapes["met1"])
+        rails = sorted(drawing.shapes["met1.pin"])
         assert [box[3] - box[1] for box in rails] == [t.rail_width, t.rail_width]
         assert abs(rails[0][1] + rails[0][3]) <= 5 and abs(rails[1][1] + rails[1][3] - 2 * 3330) <= 5
 
@@ -181,28 +225,41 @@ def margin_misses(drawing, t):
     return misses
 
 
-@pytest.mark.parametrize("edit", EDITS + [("poly.space", "0.37"), ("diff.space", "0.28")], ids=edit_id)
+@pytest.mark.parametrize("edit", EDITS + [("poly.space", "0.30"), ("diff.space", "0.28"),
+                                          ("licon.size", "0.175")], ids=edit_id)
 def test_shapes_keep_their_margins(made, edit):
     t = made(edit)
     for drawing in draw(t).values():
-        assert margin_misses(drawing, t) == []
+        assert margin_misses(drawing, t) == [], drawing.name
 
 
 def test_margin_check_finds_a_shape_too_close(committed):
-    drawing = copy.deepcopy(cells.inv_1(committed))
+    drawing = copy.deepcopy(cells.draw(committed, INV))
     x0, y0, x1, y1 = drawing.shapes["poly"][0]
     drawing.shapes["poly"][0] = (x0, committed.poly_margin - 5, x1, y1)
     assert [miss[0] for miss in margin_misses(drawing, committed)] == ["poly"]
 
 
-def test_poly_contact_keeps_the_poly_margin_just_past_the_limit(rules_with):
-    t = template.make(rules_with("poly.space", "0.375"))
-    assert t.poly_margin == 190
-    try:
-        drawing = cells.inv_1(t)
-    except LayoutError:
-        return
+@pytest.mark.parametrize("space, margin, left", [("0.37", 185, 235), ("0.375", 190, 240), ("0.38", 190, 240)])
+def test_poly_contact_keeps_the_poly_margin_past_the_limit(rules_with, space, margin, left):
+    # A's licon sits left of the gate (405 to 555 nm) until the poly margin plus the licon's poly
+    # enclosure pushes it in, and it then overlaps the gate.
+    t = template.make(rules_with("poly.space", space))
+    assert t.poly_margin == margin
+    drawing = cells.draw(t, INV)
     assert margin_misses(drawing, t) == []
+    poly_contacts = [licon for licon in drawing.shapes["licon1"] if any(contains(npc, licon) for npc in drawing.shapes["npc"])]
+    assert [licon[0] for licon in poly_contacts] == [left]
+    assert poly_contacts[0][2] >= 405
+
+
+@pytest.mark.parametrize("space, message", [("1.01", "npc around the poly contacts"), ("1.02", "side pad can't reach its gate")])
+def test_side_pad_that_cant_reach_its_gate_is_refused(rules_with, space, message):
+    # An npc spacing of 1.01 um keeps A's licon 605 nm from the side, where its poly still touches the
+    # gate's right edge at 555 nm, and inv_1 is refused later for its npc. At 1.02 um the pad can't reach.
+    t = template.make(rules_with("npc.space", space))
+    with pytest.raises(PlacementError, match=f"{INV}: .*{message}"):
+        cells.draw(t, INV)
 
 
 # Abutment
@@ -290,15 +347,15 @@ def orientations(drawings):
 def test_every_pair_abuts(made, edit):
     t = made(edit)
     placements = list(orientations(draw(t)))
-    assert len(placements) == 4
+    assert len(placements) == 2 * len(NAMES) == 6
     for (left_name, left), (right_name, right) in itertools.product(placements, repeat=2):
         assert abutment_misses(left, right) == [], f"{left_name} then {right_name}"
         assert implant_misses(left, right, t) == [], f"{left_name} then {right_name}"
 
 
 def test_edge_holds_the_rails_wells_and_implants(committed):
-    implants = {"itasc_inv_1": ([(-190, 1915)], [(1915, 3520)]),
-                "itasc_tapvpwrvgnd_1": ([(-190, 190), (1190, 3140)], [(190, 1190), (3140, 3520)])}
+    logic = ([(-190, 1915)], [(1915, 3520)])
+    implants = {INV: logic, XOR: logic, TAP: ([(-190, 190), (1190, 3140)], [(190, 1190), (3140, 3520)])}
     for name, drawing in draw(committed).items():
         for x in (0, drawing.width):
             profile = edge(drawing, x)
@@ -322,12 +379,11 @@ def test_implants_fill_the_row_without_overlap_or_sliver(made, edit):
 @pytest.mark.parametrize("layer, shift", [("nwell", (0, 5, 0, 5)), ("nwell", (0, 0, 0, -5)), ("met1", (0, 5, 0, 5))])
 def test_abutment_check_finds_a_shifted_edge(committed, layer, shift):
     drawings = draw(committed)
-    for name in NAMES:
+    for name, other in itertools.product(NAMES, repeat=2):
         shifted = copy.deepcopy(drawings[name])
         shifted.shapes[layer] = [tuple(a + b for a, b in zip(box, shift)) for box in shifted.shapes[layer]]
-        assert abutment_misses(drawings["itasc_inv_1"], shifted) == [layer]
-        assert abutment_misses(shifted, drawings["itasc_inv_1"]) == [layer]
-        assert abutment_misses(shifted, drawings["itasc_tapvpwrvgnd_1"]) == [layer]
+        assert abutment_misses(drawings[other], shifted) == [layer], f"{other} then shifted {name}"
+        assert abutment_misses(shifted, drawings[other]) == [layer], f"shifted {name} then {other}"
 
 
 def tap_with_split(t, split):
@@ -339,14 +395,15 @@ def tap_with_split(t, split):
     return tap
 
 
+@pytest.mark.parametrize("name", cells.PLACED)
 @pytest.mark.parametrize("split, layers", [(1190, []), (1535, []), (1540, ["psdm"]), (1910, ["psdm"]),
                                            (1915, ["nsdm", "psdm"])])
-def test_implant_check_finds_corners_and_notches(committed, split, layers):
-    # At 1915 the tap's implants meet inv_1's implant edge, which leaves two corners, the tap's nsdm
-    # meeting inv_1's nsdm and its psdm meeting inv_1's psdm. Short of it the psdm leaves a notch.
-    t, inv = committed, cells.inv_1(committed)
+def test_implant_check_finds_corners_and_notches(committed, name, split, layers):
+    # At 1915 the tap's implants meet the logic cell's implant edge, which leaves two corners, the tap's
+    # nsdm meeting the cell's nsdm and its psdm meeting the cell's psdm. Short of it the psdm leaves a notch.
+    t, logic = committed, cells.draw(committed, name)
     tap = tap_with_split(t, split)
-    for left, right in ((tap, inv), (inv, tap), (mirrored(inv), mirrored(tap))):
+    for left, right in ((tap, logic), (logic, tap), (mirrored(logic), mirrored(tap))):
         assert sorted({miss[0] for miss in implant_misses(left, right, t)}) == layers
 
 
@@ -423,17 +480,24 @@ def test_band_check_refuses_a_tap_off_its_bands(committed, layer, old, new):
     assert band_misses(row_flipped(tap), committed, flipped=True) != []
 
 
-@pytest.mark.parametrize("old, new", [((0, -190, 960, 1915), (0, -185, 960, 1915)),
-                                      ((0, -190, 960, 1915), (0, -195, 960, 1915))])
-def test_band_check_refuses_inv_1_off_its_band(committed, old, new):
-    inv = with_box(cells.inv_1(committed), "nsdm", old, new)
-    assert band_misses(inv, committed) != []
+@pytest.mark.parametrize("name", cells.PLACED)
+@pytest.mark.parametrize("layer, old, new", [
+    ("nsdm", (-190, 1915), (-185, 1915)),                    # 0.185 um beyond
+    ("nsdm", (-190, 1915), (-195, 1915)),                    # 0.195 um beyond
+    ("psdm", (1915, 3520), (1915, 3515)),                    # 0.185 um beyond
+], ids=["nsdm short", "nsdm long", "psdm short"])
+def test_band_check_refuses_a_logic_cell_off_its_band(committed, name, layer, old, new):
+    drawing = cells.draw(committed, name)
+    width = drawing.width
+    changed = with_box(drawing, layer, (0, old[0], width, old[1]), (0, new[0], width, new[1]))
+    assert band_misses(changed, committed) != []
 
 
-def test_band_check_refuses_a_band_on_the_wrong_rail(committed):
-    inv = cells.inv_1(committed)
-    assert band_misses(inv, committed) == []
-    assert band_misses(inv, committed, flipped=True) != []
+@pytest.mark.parametrize("name", cells.PLACED)
+def test_band_check_refuses_a_band_on_the_wrong_rail(committed, name):
+    drawing = cells.draw(committed, name)
+    assert band_misses(drawing, committed) == []
+    assert band_misses(drawing, committed, flipped=True) != []
 
 
 # Pins
@@ -442,8 +506,11 @@ def test_band_check_refuses_a_band_on_the_wrong_rail(committed):
 def test_signal_labels_sit_on_access_points_and_pins(made, edit):
     t = made(edit)
     drawings = draw(t)
-    assert sorted(text for layer, text, x, y in drawings["itasc_inv_1"].labels if layer == "li1.label") == ["A", "Y"]
-    for drawing in drawings.values():
+    signals = {name: sorted(text for layer, text, x, y in drawing.labels if layer == "li1.label")
+               for name, drawing in drawings.items()}
+    assert signals == {INV: ["A", "Y"], XOR: ["A", "A_N", "B", "B_N", "X", "X_N"], TAP: []}
+    for name, drawing in drawings.items():
+        assert signals[name] == sorted(record.load(name).pins)
         points = set(t.pin_points(drawing.width))
         for layer, text, x, y in drawing.labels:
             if layer != "li1.label":
@@ -474,26 +541,66 @@ def test_body_labels_sit_on_their_wells(made, edit):
 
 # Device widths (DR11)
 
+def copied(folder, name, edit=lambda text: text, files=(".cdl", ".toml")):
+    """The cell's CDL, edited, and its placement file, in folder."""
+    for suffix in files:
+        source = placer.CELLS / f"{name}{suffix}"
+        if suffix == ".cdl":
+            (folder / source.name).write_text(edit(source.read_text()))
+        else:
+            shutil.copy(source, folder)
+    return folder
+
+
+def with_width(device, width):
+    def edit(text):
+        edited, count = re.subn(rf"(?m)^({device}\s.*\bW=)\S+", rf"\g<1>{width}", text)
+        assert count == 1, device
+        return edited
+    return edit
+
+
+def draw_copy(t, name, folder):
+    return placer.draw(t, name, record.load(name, folder), folder)
+
+
 @pytest.mark.parametrize("device, width, good", [
-    ("nfet", 0.40, False), ("nfet", 0.415, False), ("nfet", 0.42, True),
-    ("pfet", 0.415, False), ("pfet", 0.42, True), ("pfet", 1.0, True), ("pfet", 1.005, False)])
-def test_drawn_widths_are_within_limits(committed, monkeypatch, device, width, good):
-    monkeypatch.setitem(cells.INV_1, device, width)
+    ("MN0", "0.40", False), ("MN0", "0.415", False), ("MN0", "0.42", True),
+    ("MP0", "0.415", False), ("MP0", "0.42", True), ("MP0", "1.0", True), ("MP0", "1.005", False)])
+def test_drawn_widths_are_within_limits(committed, tmp_path, device, width, good):
+    folder = copied(tmp_path, INV, with_width(device, width))
+    nm = round(float(width) * 1000)
+    row = "n" if device == "MN0" else "p"
     if not good:
-        with pytest.raises(LayoutError, match="itasc_inv_1: widths"):
-            cells.inv_1(committed)
+        with pytest.raises(PlacementError, match=rf"{INV}: chain \d \({row} row\): .*\b{nm} nm"):
+            draw_copy(committed, INV, folder)
         return
-    nfet, pfet = sorted(cells.inv_1(committed).shapes["diff"], key=lambda box: box[1])
-    drawn = {"nfet": size(nfet)[1], "pfet": size(pfet)[1]}
-    assert drawn[device] == round(width * 1000)
+    nfet, pfet = sorted(draw_copy(committed, INV, folder).shapes["diff"], key=lambda box: box[1])
+    drawn = {"MN0": size(nfet)[1], "MP0": size(pfet)[1]}
+    assert drawn == {"MN0": 740, "MP0": 1000, device: nm}
+
+
+@pytest.mark.parametrize("device", ["MN0", "MN4"], ids=["first narrower", "last narrower"])
+def test_chain_of_unequal_widths_is_refused(committed, tmp_path, device):
+    # chain 0 of the xor2 is MN0, MN1, MN4, all 0.84 um
+    folder = copied(tmp_path, XOR, with_width(device, "0.74"))
+    with pytest.raises(PlacementError, match=rf"{XOR}: chain 0 .*one width, not \[740, 840\] nm"):
+        draw_copy(committed, XOR, folder)
+
+
+def test_missing_cdl_is_refused(committed, tmp_path):
+    folder = copied(tmp_path, INV, files=(".toml",))
+    with pytest.raises(PlacementError, match=f"{INV}.cdl"):
+        draw_copy(committed, INV, folder)
 
 
 # Rules that can't be met
 
-def test_poly_space_too_large_for_inv_1_is_refused(rules_with):
+@pytest.mark.parametrize("name", cells.PLACED)
+def test_poly_space_too_large_is_refused(rules_with, name):
     t = template.make(rules_with("poly.space", "1.0"))
-    with pytest.raises(LayoutError, match="itasc_inv_1"):
-        cells.inv_1(t)
+    with pytest.raises(PlacementError, match=name):
+        cells.draw(t, name)
 
 
 def test_tap_too_close_to_the_well_is_refused(rules_with):

@@ -15,7 +15,7 @@ EXTRA_SITES = (0, 1, 2)
 
 @pytest.fixture(scope="module")
 def drawings(committed):
-    return cells.GENERATORS[TAP](committed), cells.GENERATORS[CELL](committed)
+    return cells.draw(committed, TAP), cells.draw(committed, CELL)
 
 
 @pytest.fixture(scope="module")
@@ -46,8 +46,8 @@ def test_derived_distance_holds(committed, drawings, placed, rows, sites):
     assert found.distance <= committed["latchup.distance"], str(found)
 
 
-@pytest.mark.xfail(strict=True, reason="at D + 1 site (14880 nm) the worst diffusion is 14980 nm from a tap licon, "
-                                       "20 nm inside the 15 um limit, because inv_1's diffusion starts 140 nm in")
+@pytest.mark.xfail(strict=True, reason="at D + 1 site (14880 nm) the worst diffusion is 14985 nm from a tap licon, "
+                                       "15 nm inside the 15 um limit, because inv_1's diffusion starts 135 nm in")
 @pytest.mark.parametrize("rows, sites", CASES)
 def test_one_site_more_fails(committed, drawings, placed, rows, sites):
     found = worst(committed, drawings, placed, rows, sites, 1)
@@ -61,11 +61,20 @@ def test_two_sites_more_fails(committed, drawings, placed, rows, sites):
 
 
 @pytest.mark.parametrize("rows, sites", CASES)
+def test_xor2_holds_at_the_derived_distance_only(committed, drawings, placed, rows, sites):
+    tap, _ = drawings
+    xor2 = cells.draw(committed, "itasc_dcvs_xor2_1")
+    near = worst_distance(committed, tap, xor2, placed[rows, sites, 0])
+    far = worst_distance(committed, tap, xor2, placed[rows, sites, 2])
+    assert near.distance <= committed["latchup.distance"] < far.distance, f"{near}; {far}"
+
+
+@pytest.mark.parametrize("rows, sites", CASES)
 def test_worst_matches_hand_figure(committed, drawings, placed, rows, sites):
     tap, cell = drawings
     margin = min(box[0] for box in cell.shapes["diff"])
     expected = committed.tap_distance + tap.width // 2 - margin
-    assert expected == 14400 + 240 - 140
+    assert expected == 14400 + 240 - 135
     found = worst(committed, drawings, placed, rows, sites, 0)
     assert found.distance == pytest.approx(expected, abs=2), str(found)
 
@@ -119,12 +128,12 @@ def test_flipped_cell_counts(committed, drawings, orient):
     assert found.distance == 31 * 480 + 240 - 120
 
 
-@pytest.mark.parametrize("tap_site, expected, side", [(20, 14020, "end"), (30, 14500, "start")])
+@pytest.mark.parametrize("tap_site, expected, side", [(20, 14025, "end"), (30, 14505, "start")])
 def test_worst_of_two_gaps(committed, drawings, tap_site, expected, side):
     tap, cell = drawings
     found = worst_distance(committed, tap, cell, one_row(50, tap_site))
     assert found.distance == expected
-    assert found.point[0] == pytest.approx(140 if side == "start" else 50 * 480 - 140, abs=2)
+    assert found.point[0] == pytest.approx(135 if side == "start" else 50 * 480 - 135, abs=2)
 
 
 def test_tap_of_another_band_not_counted(committed, drawings):
@@ -133,7 +142,7 @@ def test_tap_of_another_band_not_counted(committed, drawings):
     placement = Placement((Row("ROW_0", 0, 0, "R0", 32), Row("ROW_1", 0, 3330, "MX", 32)),
                           (Instance("TAP_0", 30 * 480, 0, "R0"), Instance("TAP_1", 2 * 480, 3330, "MX")))
     found = worst_distance(committed, tap, cell, placement)
-    assert (found.distance, found.kind, found.row) == (14500, "n-diffusion", "ROW_0")
+    assert (found.distance, found.kind, found.row) == (14505, "n-diffusion", "ROW_0")
 
 
 def test_diffusion_with_no_tap_in_band_refused(committed, drawings):

@@ -8,7 +8,7 @@ from itasc import cells, lef, record
 from itasc.record import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
-GENERATORS = sorted(cells.GENERATORS.items())
+INV = "itasc_inv_1"
 
 
 def write_lef(template, drawing, folder, cell_record=None):
@@ -34,19 +34,37 @@ def widths(name):
     return {match[1]: float(match[2]) for match in re.finditer(r"(?im)^(M\w+)\s.*\bW=([\d.]+)", text)}
 
 
-def pin_box(drawing, text):
-    """The li1 pin box under a label."""
-    (x, y), = [(lx, ly) for layer, label, lx, ly in drawing.labels if layer == "li1.label" and label == text]
+def label_point(drawing, text):
+    (point,) = [(x, y) for layer, label, x, y in drawing.labels if layer == "li1.label" and label == text]
+    return point
+
+
+def label_box(drawing, text):
+    """The one li1 pin box under a label."""
+    x, y = label_point(drawing, text)
     box, = [b for b in drawing.shapes["li1.pin"] if b[0] <= x <= b[2] and b[1] <= y <= b[3]]
     return box
 
 
-def remove_pin(drawing, text):
-    box = pin_box(drawing, text)
-    drawing.shapes["li1"].remove(box)
-    drawing.shapes["li1.pin"].remove(box)
-    drawing.labels = [label for label in drawing.labels if not (label[0] == "li1.label" and label[1] == text)]
-    return box
+def touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def pin_boxes(drawing, text):
+    """The li1 pin boxes of a label: the one under it and those joined to it by touching."""
+    x, y = label_point(drawing, text)
+    found = [b for b in drawing.shapes["li1.pin"] if b[0] <= x <= b[2] and b[1] <= y <= b[3]]
+    assert found, f"no pin box under {text}"
+    grown = True
+    while grown:
+        more = [b for b in drawing.shapes["li1.pin"] if b not in found and any(touch(b, f) for f in found)]
+        found += more
+        grown = bool(more)
+    return found
+
+
+def bounds(boxes):
+    return min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes)
 
 
 def devices(drawing):
@@ -61,16 +79,16 @@ def drain_area(drawing):
     ndiff, pdiff, gate = devices(drawing)
     assert ndiff[2] == pdiff[2], "the two diffusions end at different x"
     length = (ndiff[2] - gate[2]) / 1000
-    width = widths("itasc_inv_1")
+    width = widths(INV)
     return length * width["MN0"], length * width["MP0"]
 
 
 # Drain area
 
 def test_inv_1_output_diffusion_is_its_drain_area(committed, tmp_path):
-    drawing = cells.inv_1(committed)
+    drawing = cells.draw(committed, INV)
     n_drain, p_drain = drain_area(drawing)
-    assert n_drain + p_drain == pytest.approx(0.265 * 1.74, abs=1e-4)
+    assert n_drain + p_drain == pytest.approx(0.27 * 1.74, abs=1e-4)
     assert diff_area(write_lef(committed, drawing, tmp_path), "Y") == pytest.approx(n_drain + p_drain, abs=1e-4)
 
 
@@ -80,9 +98,17 @@ def split_output(drawing, template, mcon=True, met1=True):
     The upper part is then joined back, if asked, by an mcon on each part and a met1 jumper between them.
     """
     ndiff, pdiff, _ = devices(drawing)
-    x0, y0, x1, y1 = remove_pin(drawing, "Y")
-    drawing.pin("li1", "Y", (x0, y0, x1, ndiff[3]))
-    drawing.box("li1", x0, pdiff[1], x1, y1)
+    x0, y0, _, _ = label_box(drawing, "Y")
+    for box in pin_boxes(drawing, "Y"):
+        drawing.shapes["li1"].remove(box)
+        drawing.shapes["li1.pin"].remove(box)
+        if box[1] < ndiff[3]:
+            drawing.shapes["li1"].append((box[0], box[1], box[2], min(box[3], ndiff[3])))
+            drawing.shapes["li1.pin"].append((box[0], box[1], box[2], min(box[3], ndiff[3])))
+        if box[3] > pdiff[1]:
+            drawing.shapes["li1"].append((box[0], max(box[1], pdiff[1]), box[2], box[3]))
+    drawing.labels = [label for label in drawing.labels if label[:2] != ("li1.label", "Y")]
+    drawing.label("li1.label", "Y", x0, (y0 + ndiff[3]) // 2)
     size = template["mcon.size"]
     if mcon:
         drawing.box("mcon", x0, ndiff[3] - size, x0 + size, ndiff[3])
@@ -94,7 +120,7 @@ def split_output(drawing, template, mcon=True, met1=True):
 @pytest.mark.parametrize("mcon, met1, joined", [(True, True, True), (False, True, False), (True, False, False)],
                          ids=["mcon-met1-mcon", "met1 without mcon", "mcon without met1"])
 def test_output_reaches_diffusion_through_a_met1_jumper(committed, tmp_path, mcon, met1, joined):
-    drawing = cells.inv_1(committed)
+    drawing = cells.draw(committed, INV)
     n_drain, p_drain = drain_area(drawing)
     split_output(drawing, committed, mcon, met1)
     expected = n_drain + p_drain if joined else n_drain
@@ -102,28 +128,37 @@ def test_output_reaches_diffusion_through_a_met1_jumper(committed, tmp_path, mco
 
 
 def test_poly_contact_adds_no_diffusion(committed, tmp_path):
-    drawing = cells.inv_1(committed)
+    drawing = cells.draw(committed, INV)
     n_drain, p_drain = drain_area(drawing)
-    a, y = pin_box(drawing, "A"), pin_box(drawing, "Y")
-    drawing.box("li1", a[2], a[1], y[0], a[3])
+    join_input_to_output(drawing, committed)
     assert diff_area(write_lef(committed, drawing, tmp_path), "Y") == pytest.approx(n_drain + p_drain, abs=1e-6)
 
 
+def join_input_to_output(drawing, template):
+    """An li1 strap from A's contact, at its label's height, across to Y."""
+    _, height = label_point(drawing, "A")
+    low, high = height - template["li1.width"] // 2, height + template["li1.width"] // 2
+    strap = drawing.box("li1", bounds(pin_boxes(drawing, "A"))[2], low, label_point(drawing, "Y")[0], high)
+    for pin in ("A", "Y"):
+        assert any(touch(strap, box) for box in pin_boxes(drawing, pin)), f"the strap misses {pin}"
+
+
 def without_drain_contacts(drawing, template):
-    y = pin_box(drawing, "Y")
-    drawing.shapes["licon1"] = [box for box in drawing.shapes["licon1"] if not (y[0] <= box[0] and box[2] <= y[2])]
+    pins = pin_boxes(drawing, "Y")
+    drain = [box for box in drawing.shapes["licon1"] if any(touch(box, pin) for pin in pins)]
+    assert len(drain) == 4
+    drawing.shapes["licon1"] = [box for box in drawing.shapes["licon1"] if box not in drain]
 
 
 def to_poly_contact(drawing, template):
     without_drain_contacts(drawing, template)
-    a, y = pin_box(drawing, "A"), pin_box(drawing, "Y")
-    drawing.box("li1", a[2], a[1], y[0], a[3])
+    join_input_to_output(drawing, template)
 
 
 def to_tap(drawing, template):
     without_drain_contacts(drawing, template)
     ndiff, pdiff, _ = devices(drawing)
-    y = pin_box(drawing, "Y")
+    y = label_box(drawing, "Y")
     middle, size = (ndiff[3] + pdiff[1]) // 2, template["licon.size"]
     drawing.box("tap", y[0] - 100, middle - 200, y[2] + 100, middle + 200)
     drawing.box("licon1", y[0], middle - size // 2, y[0] + size, middle + size // 2)
@@ -132,7 +167,7 @@ def to_tap(drawing, template):
 @pytest.mark.parametrize("doctor", [without_drain_contacts, to_poly_contact, to_tap],
                          ids=["no drain licons", "poly contact only", "tap only"])
 def test_output_without_diffusion_is_refused(committed, tmp_path, doctor):
-    drawing = cells.inv_1(committed)
+    drawing = cells.draw(committed, INV)
     doctor(drawing, committed)
     with pytest.raises(lef.LefError, match="output Y of itasc_inv_1 is joined to no diffusion"):
         write_lef(committed, drawing, tmp_path)
@@ -140,9 +175,10 @@ def test_output_without_diffusion_is_refused(committed, tmp_path, doctor):
 
 # Class from the record
 
-@pytest.mark.parametrize("name, lef_class", [("itasc_inv_1", "CORE"), ("itasc_tapvpwrvgnd_1", "CORE WELLTAP")])
+@pytest.mark.parametrize("name, lef_class", [(INV, "CORE"), ("itasc_dcvs_xor2_1", "CORE"),
+                                             ("itasc_tapvpwrvgnd_1", "CORE WELLTAP")])
 def test_class_is_the_records(committed, tmp_path, name, lef_class):
-    text = write_lef(committed, cells.GENERATORS[name](committed), tmp_path)
+    text = write_lef(committed, cells.draw(committed, name), tmp_path)
     assert re.findall(r"(?m)^  CLASS (.*) ;$", text) == [lef_class]
 
 
@@ -154,7 +190,7 @@ def test_class_is_read_not_guessed(committed, tmp_path):
 
 
 def test_every_cell_has_a_record():
-    for name, _ in GENERATORS:
+    for name in cells.NAMES:
         assert record.load(name).lef_class in record.CLASSES
 
 
@@ -185,31 +221,31 @@ def test_bad_record_is_refused(tmp_path, text, error):
 
 
 def test_missing_record_is_refused(tmp_path):
-    with pytest.raises(RecordError, match=re.escape(str(tmp_path / "itasc_inv_1.toml"))):
-        record.load("itasc_inv_1", tmp_path)
+    with pytest.raises(RecordError, match=re.escape(str(tmp_path / f"{INV}.toml"))):
+        record.load(INV, tmp_path)
 
 
 # Header and pins
 
-@pytest.mark.parametrize("name, generator", GENERATORS, ids=[name for name, _ in GENERATORS])
-def test_header_in_the_kits_order(committed, tmp_path, name, generator):
-    text = write_lef(committed, generator(committed), tmp_path)
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_header_in_the_kits_order(committed, tmp_path, name):
+    text = write_lef(committed, cells.draw(committed, name), tmp_path)
     macro = text.splitlines().index(f"MACRO {name}")
     words = [line.split()[0] for line in text.splitlines()[macro + 1:macro + 7]]
     assert words == ["CLASS", "FOREIGN", "ORIGIN", "SIZE", "SYMMETRY", "SITE"]
 
 
-@pytest.mark.parametrize("name, generator", GENERATORS, ids=[name for name, _ in GENERATORS])
-def test_abutment_on_the_rails_only(committed, tmp_path, name, generator):
-    found = pins(write_lef(committed, generator(committed), tmp_path))
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_abutment_on_the_rails_only(committed, tmp_path, name):
+    found = pins(write_lef(committed, cells.draw(committed, name), tmp_path))
     assert {pin for pin, lines in found.items() if "    SHAPE ABUTMENT ;" in lines} == {"VPWR", "VGND"}
     for pin in ("VPWR", "VGND"):
         assert found[pin][2] == "    SHAPE ABUTMENT ;", f"{pin}: SHAPE does not follow USE"
 
 
-@pytest.mark.parametrize("name, generator", GENERATORS, ids=[name for name, _ in GENERATORS])
-def test_body_labels_leave_the_well_pins(committed, tmp_path, name, generator):
-    drawing = generator(committed)
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_body_labels_leave_the_well_pins(committed, tmp_path, name):
+    drawing = cells.draw(committed, name)
     text = write_lef(committed, drawing, tmp_path)
     library = gdstk.read_gds(str(tmp_path / f"{name}.gds"))
     labels = {(label.text, label.layer, label.texttype) for label in library.cells[0].labels}

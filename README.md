@@ -37,12 +37,14 @@ SIGNOFF OPEN.
 |---|---|
 | `itasc/rules.py` | layers and design rules, each with its rule's name in the kit's deck |
 | `itasc/template.py` | the row template computed from the rules: tracks, rails, well and implant edges, tap pitch |
-| `itasc/cells.py` | the cell generators |
+| `itasc/placer.py` | the placer, which draws every logic cell from its CDL and placement file |
+| `itasc/cells.py` | the list of cells, and the tap's own generator |
+| `itasc/pins.py` | pin access points and complementary pairs read from a cell's LEF |
 | `itasc/lef.py`, `itasc/record.py`, `itasc/build.py` | LEF written from the drawn GDS and each cell's record, and the build |
 | `itasc/latchup.py` | OpenROAD's tap placement on our rows, and the worst latch-up distance in it |
 | `itasc/gate.py` | the verdict gate around `signoff run` |
-| `cells/` | CDL schematics, written apart from the layout, and each cell's record (`CELL.toml`, its LEF class) |
+| `cells/` | CDL schematics, written apart from the layout, and each cell's `CELL.toml`: its record (LEF class, signal pins, complementary pairs) and, for a logic cell, its placement |
 | `lef/` | generated LEF, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest |
+| `tests/` | pytest, with planted faults for sign-off in `tests/faults/` |
