@@ -1,24 +1,4 @@
-"""Pull-up sweep of itasc_dcvs_xor2_1 on its schematic (DR1): the flip time at the sf corner, 1.62 V, at
--40 C and 125 C, for each pull-up width of two families:
-
-  a: the inverter pfets MP2 and MP3 as wide as the pull-ups MP0 and MP1 (one diffusion chain each in the
-     layout, so of equal width);
-  b: MP2 and MP3 kept at 1.0 um, for reference.
-
-    build/venv/bin/python benches/xor2_pullup_sweep.py [--jobs N] [--cross-check]
-
-Each run is one deck in its own folder under build/sweep/, holding eight copies of the cell, one for each
-transition (A or B switching, either edge, the other input at 0 or 1), each with its own supply and 5 fF
-on each output. The inputs sit at their first state from the DC operating point for HOLD, then the
-switching pair ramps in RAMP with mirrored linear ramps and the run goes on for AFTER. The operating point
-in front of the run gives each copy's quiescent supply current, and the eight copies hold each of the four
-input states twice. Every device gets junction estimates for the sweep only (the committed CDL has none):
-AD = AS = W * 0.3 um^2 and PD = PS = 2 * (W + 0.3) um. The combined models set `.option scale=1.0u`, so
-they are written as bare numbers in um and um^2.
-
---cross-check re-runs the deck of the fastest width of family a, at its slower temperature, with a time
-step four times finer, and measures each flip again with ngspice's own meas statements.
-"""
+"""Pull-up sweep of itasc_dcvs_xor2_1 on its schematic at sf, 1.62 V, -40 C and 125 C (DR1)."""
 
 import argparse
 import os
@@ -46,10 +26,13 @@ CORNER = "sf"
 VDD = 1.62
 TEMPS = (-40, 125)
 WIDTHS = ("0.42", "0.5", "0.6", "0.7", "0.84", "1.0", "1.2", "1.5", "2.0")   # um, pull-ups
+# Family a ties the inverter pfets to the pull-ups, because the layout puts each pull-up in one
+# diffusion chain with an inverter pfet. Family b keeps them at 1.0 um for reference.
 INVERTER_PFET_B = "1.0"                                                      # um, family b
 PULL_UPS = ("MP0", "MP1")
 INVERTER_PFETS = ("MP2", "MP3")
 LEAST_WIDTH = 0.42           # um, the models have no bin below it (DR11)
+# Junctions for the sweep only, in um and um2, because the combined models set .option scale=1.0u.
 JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
 LOAD = "5f"                  # on each output
 
@@ -295,7 +278,7 @@ def picoseconds(seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="benches/xor2_pullup_sweep.py", description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(prog="benches/xor2_pullup_sweep.py", description=__doc__)
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice processes at once, 1 to {JOBS}")
     parser.add_argument("--cross-check", action="store_true", help="re-measure one figure with meas")
     args = parser.parse_args(argv)

@@ -23,7 +23,7 @@ itasc_dcvs_xor2_1
 The xor2 is a cross-coupled pfet pair (MP0, MP1) over one shared tree of six nfets, with an output
 inverter on each side of the pair. Node n1 falls when A ^ B is true and drives X through MN6 and MP2, and
 n2 falls when it is false and drives X_N through MN7 and MP3. Every tree nfet is 0.84 um, the output nfets
-are 0.74 um, and the pull-ups and output pfets are 1.0 um (see `Pull-up width`_).
+are 0.74 um, and the pull-ups and output pfets are 0.84 um (see `Pull-up width`_).
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ whose via pad would come closer than 0.14 um to met1 in the cell.
 Size
 ~~~~
 
-The xor2 is 14 sites (6.72 um) wide with 12 devices and 10.52 um of gate width, as built by
+The xor2 is 14 sites (6.72 um) wide with 12 devices and 9.88 um of gate width, as built by
 ``python -m itasc.build`` and counted from the drawn poly over diffusion in ``tests/test_placer.py``. The
 nearest cell of the kit, ``sky130_fd_sc_hs__xor2_1``, is 8 sites in the sky130hs platform's LEF and gives
 one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
@@ -131,4 +131,75 @@ one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
 Pull-up width
 ~~~~~~~~~~~~~
 
-PENDING
+Each pull-up shares a diffusion chain with an output pfet, so the two have one width. It was chosen from a
+schematic sweep of the xor2 at sf and 1.62 V, with 5 fF on each output, junction estimates on every device
+(AD = AS = 0.3 W, PD = PS = 2 (W + 0.3)) and mirrored input ramps of 50 ps. The flip runs from the
+switching pair's crossing until both outputs are within 10% of their rails, worst over the eight
+transitions. The figures come from ``build/venv/bin/python benches/xor2_pullup_sweep.py --cross-check``,
+run on 2026-12-19 with ngspice 45 and the kit's combined models, with the pfets of family a at the
+pull-up width and those of family b at 1.0 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Pull-up W (um)
+     - a, -40 C (ps)
+     - a, 125 C (ps)
+     - b, -40 C (ps)
+     - b, 125 C (ps)
+   * - 0.42
+     - 409.7
+     - 331.3
+     - 344.0
+     - 312.2
+   * - 0.5
+     - 345.9
+     - 290.2
+     - 302.6
+     - 286.8
+   * - 0.6
+     - 295.0
+     - 262.1
+     - 270.1
+     - 270.2
+   * - 0.7
+     - 261.8
+     - 249.7
+     - 249.3
+     - 262.5
+   * - 0.84
+     - 236.6
+     - 255.2
+     - 234.6
+     - 261.7
+   * - 1.0
+     - 227.6
+     - 270.1
+     - 227.6
+     - 270.1
+   * - 1.2
+     - 231.9
+     - 305.4
+     - 235.5
+     - 297.9
+   * - 1.5
+     - 253.9
+     - 420.6
+     - 263.2
+     - 407.6
+   * - 2.0
+     - 379.2
+     - 1124.6
+     - 395.0
+     - 1082.2
+
+At 0.84 um the worst of the two temperatures is least, 255.2 ps at 125 C, so the pull-ups and output
+pfets are 0.84 um. B switching is always the slower case there (192.3 ps with A switching). Wider pull-ups help at -40 C and fight the tree at 125 C, and at
+2.0 um the flip passes the 600 ps limit. The supply current at the operating point is 9.2 nA at 125 C
+and 12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um figure again at a
+time step of 0.25 ps with ngspice's own meas statements and got 255.18 ps, as ``itasc/flip.py`` did.
+
+These are schematic figures. The review's runs gave 397 ps at 0.42 um and -40 C and 938 ps at 2.0 um,
+against 409.7 ps and 1124.6 ps here, and we have not looked into the gap. The flip and quiescent rows of
+the specification are judged on the extracted cell, where the sweep is to be repeated.

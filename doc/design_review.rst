@@ -30,7 +30,9 @@ First review
        until the cell fails at both temperatures.
      - The flip bench on the four DCVS cells, and the planted fault. Not built yet (``plan:bench:flip``,
        ``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The ``itasc:spec:flip_*`` rows are
-       pending.
+       pending. The xor2's starting width, 0.84 um, comes from a schematic sweep at -40 C and 125 C
+       (``benches/xor2_pullup_sweep.py``, figures in ``doc/cells.rst``), whose measurement code
+       ``itasc/flip.py`` has its tests in ``tests/test_flip.py``.
    * - DR2, s2d skew
      - An inverter chain in the s2d gives 43 to 65 ps of skew at tt and 62 to 91 ps at ss, against 30 ps.
        The early rail hands the next xor2 a pair with A = A_N = 1 for about 100 ps.

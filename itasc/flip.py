@@ -1,14 +1,4 @@
-"""Flip time of a DCVS cell from ngspice's waveforms.
-
-A transition's flip runs from the crossing of its switching input pair (the input and its complement, so
-the time at which their difference passes zero) until both outputs are within a band of their final rails
-and stay there. A cell's figure is the worst over its transitions. The waveforms are the tables that
-ngspice's wrdata writes with wr_singlescale and wr_vecnames set: a header of vector names starting with
-time, then one line of numbers per time point.
-
-Whatever can't be measured raises FlipError naming the transition, and an output that doesn't stay in its
-band by the end of the table raises NeverSettles, so no figure is ever made up or left out.
-"""
+"""Flip time of a DCVS cell, read from ngspice's waveforms."""
 
 import math
 from dataclasses import dataclass

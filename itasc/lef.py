@@ -100,6 +100,10 @@ def abstract(template, gds, cdl, name, record, source):
     if abs(left) > 1e-9 or abs(bottom) > 1e-9:
         raise LefError(f"{gds}: {name}'s boundary does not start at the origin")
     ports, kinds, gates = read_cdl(cdl, name)
+    signals = sorted(port for port in ports if port not in POWER)
+    if sorted(record.pins) != signals:
+        raise LefError(f"{record.path}: pins {', '.join(record.pins) or 'none'} are not the signal ports of "
+                       f"{cdl} ({', '.join(signals) or 'none'})")
 
     # pins: the pin-purpose shapes under each label
     pins = {port: {} for port in ports}

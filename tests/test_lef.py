@@ -220,6 +220,39 @@ def test_bad_record_is_refused(tmp_path, text, error):
         record.read(path)
 
 
+@pytest.mark.parametrize("text, error", [
+    ('[cell]\nclass = "CORE"\npins = "A"\n', "pins must be a list"),
+    ('[cell]\nclass = "CORE"\npins = ["A", "A"]\n', "names a pin twice"),
+    ('[cell]\nclass = "CORE"\npins = ["A", "A_N"]\npairs = [["A"]]\n', "must name two pins"),
+    ('[cell]\nclass = "CORE"\npins = ["A", "A_N"]\npairs = [["A", "A_N", "X"]]\n', "must name two pins"),
+    ('[cell]\nclass = "CORE"\npins = ["A"]\npairs = [["A", "A_N"]]\n', "names A_N, which is not in pins"),
+], ids=["pins not a list", "pin twice", "pair of one", "pair of three", "pair off the pins"])
+def test_bad_pins_or_pairs_are_refused(tmp_path, text, error):
+    path = tmp_path / "cell.toml"
+    path.write_text(text)
+    with pytest.raises(RecordError, match=error):
+        record.read(path)
+
+
+def test_records_pairs_are_read():
+    assert record.load("itasc_dcvs_xor2_1").pairs == (("A", "A_N"), ("B", "B_N"), ("X_N", "X"))
+    assert record.load(INV).pairs == ()
+
+
+@pytest.mark.parametrize("pins_line, good", [
+    ('pins = ["A", "Y"]', True), ('pins = ["Y", "A"]', True),
+    ('pins = ["A"]', False), ('pins = ["A", "Y", "Z"]', False), ('pins = ["A", "VPWR", "Y"]', False)])
+def test_records_pins_must_be_the_schematics_signal_ports(committed, tmp_path, pins_line, good):
+    copy = tmp_path / f"{INV}.toml"
+    copy.write_text((ROOT / "cells" / f"{INV}.toml").read_text().replace('pins = ["A", "Y"]', pins_line))
+    drawing = cells.draw(committed, INV)
+    if good:
+        assert "PIN A" in write_lef(committed, drawing, tmp_path, record.read(copy))
+        return
+    with pytest.raises(lef.LefError, match="are not the signal ports"):
+        write_lef(committed, drawing, tmp_path, record.read(copy))
+
+
 def test_missing_record_is_refused(tmp_path):
     with pytest.raises(RecordError, match=re.escape(str(tmp_path / f"{INV}.toml"))):
         record.load(INV, tmp_path)

@@ -99,7 +99,7 @@ def test_a_chain_in_another_order_that_shares_its_nets_is_accepted():
 
 
 @pytest.mark.parametrize("cdl_edit, message", [
-    (replace("MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0", "MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84"),
+    (replace("MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84", "MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0"),
      "chain 4 .*one width"),
     (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.415"),
      "chain 2 .*under the least drawn width"),
@@ -312,10 +312,10 @@ def gates(drawing):
 
 def test_the_xor2_draws_the_devices_of_its_schematic(copied):
     # Read from cells/itasc_dcvs_xor2_1.cdl: six tree nfets of 0.84 um, two output nfets of 0.74 um,
-    # two pull-ups and two output pfets of 1.0 um.
+    # two pull-ups and two output pfets of 0.84 um.
     widths = gates(copied(XOR2))
     assert len(widths) == 12
-    assert sum(widths) == 6 * 840 + 2 * 740 + 4 * 1000 == 10520
+    assert sum(widths) == 6 * 840 + 2 * 740 + 4 * 840 == 9880
 
 
 # Contact extents
