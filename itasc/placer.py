@@ -1,11 +1,11 @@
 """The placer: draws a logic cell from its CDL and the [place] tables of its placement file."""
 
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .layout import Drawing, LayoutError, centred, contacts, frame, li1_rail_edges
+from .record import read_toml
 from .template import PIN_TRACKS, TRACKS, half
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
@@ -61,16 +61,12 @@ def read_devices(path, cell):
 def read_place(path):
     """The [place] table of a placement file, checked for shape but not for sense."""
     path = Path(path)
-    try:
-        with path.open("rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise PlacementError(f"{path}: no such placement file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PlacementError(f"{path}: not TOML ({error})") from None
-    place = data.get("place")
+    place = read_toml(path, PlacementError, "no such placement file").get("place")
     if not isinstance(place, dict):
         raise PlacementError(f"{path}: no [place] table")
+    for key in ("chain", "contact", "bar", "wire"):
+        if not isinstance(place.get(key, []), list):
+            raise PlacementError(f"{path}: {key} must be a list of tables, [[place.{key}]]")
     for table, keys, what in ((place, PLACE_KEYS, "[place]"),
                               *((t, CHAIN_KEYS, "a chain") for t in place.get("chain", [])),
                               *((t, CONTACT_KEYS, "a contact") for t in place.get("contact", [])),

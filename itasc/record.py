@@ -31,15 +31,20 @@ def _names(value, path, what):
     return tuple(value)
 
 
+def read_toml(path, error, missing):
+    """The tables of a cell's TOML file, or the error class raised with the file's name."""
+    try:
+        with Path(path).open("rb") as file:
+            return tomllib.load(file)
+    except FileNotFoundError:
+        raise error(f"{path}: {missing}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not TOML ({problem})") from None
+
+
 def read(path):
     path = Path(path)
-    try:
-        with path.open("rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no such record") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecordError(f"{path}: not TOML ({error})") from None
+    data = read_toml(path, RecordError, "no such record")
 
     cell = data.get("cell")
     if not isinstance(cell, dict):

@@ -128,6 +128,7 @@ def test_the_widest_nfet_under_the_well_passes_the_well_check(copied):
     (lambda text: text + "\n[[place.chain]\nrow = 'n'\n", "not TOML"),
     (replace('start = "a0"', 'start = "a0"\nheight = 0.84'), "unknown key height in a chain"),
     (replace("sites = 14", "sites = 14.0"), "sites, a whole number"),
+    (lambda text: "[place]\nsites = 14\nwire = 3\n", "wire must be a list of tables"),
     (replace('start = "a0"', 'start = "a9"'), "start a9 is no drain or source of MN0"),
     (replace("gate = 1\ntrack = 4", "gate = 8\ntrack = 4"), "no gate at boundary 8"),
     (replace("gate = 1\ntrack = 4\nreach = 0", "gate = 1\ntrack = 4\nreach = 3"), "reach must be a column beside boundary 1"),
