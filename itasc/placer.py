@@ -193,7 +193,6 @@ def draw_chain(cell, chain, devices, where):
 
     # gates
     for b in range(first + 1, last + 1):
-        x = cell.boundary(b)
         if (row, b) in cell.gates:
             raise PlacementError(f"{where}: two gates at boundary {b} in the {row} row")
         cell.gates[(row, b)] = [bottom - t["poly.extend_gate"], top + t["poly.extend_gate"]]
