@@ -80,18 +80,6 @@ def read_lef(path):
     return macros
 
 
-def inside(point, polygon):
-    """Whether a point lies in a rectilinear polygon or on its edge."""
-    x, y = point
-    crossings = 0
-    for (x0, y0), (x1, y1) in zip(polygon, polygon[1:] + polygon[:1]):
-        if min(x0, x1) <= x <= max(x0, x1) and min(y0, y1) <= y <= max(y0, y1) and (x1 - x0) * (y - y0) == (y1 - y0) * (x - x0):
-            return True
-        if (y0 > y) != (y1 > y) and x < x0 + (y - y0) * (x1 - x0) / (y1 - y0):
-            crossings += 1
-    return crossings % 2 == 1
-
-
 def access(template, macro, pin):
     """The access points, as (column, track), that a pin's li1 covers and no met1 obstruction comes near.
 
@@ -100,7 +88,7 @@ def access(template, macro, pin):
     """
     if pin not in macro.pins:
         raise PinError(f"{macro.name}: no PIN {pin}")
-    shapes = macro.pins[pin].get("li1", [])
+    shapes = [gdstk.Polygon(polygon) for polygon in macro.pins[pin].get("li1", [])]
     pad = template["mcon.size"] + 2 * template["met1.enclose_mcon"]
     reach = pad // 2 + template["met1.space"]
     blocked = [gdstk.Polygon(polygon) for polygon in macro.obstructions.get("met1", [])]
@@ -108,7 +96,7 @@ def access(template, macro, pin):
     for i, x in enumerate(template.columns(macro.width)):
         for j in PIN_TRACKS:
             y = template.track_y[j]
-            if not any(inside((x, y), polygon) for polygon in shapes):
+            if not any(gdstk.inside([(x, y)], polygon)[0] for polygon in shapes):
                 continue
             # The pad grown by the spacing may touch an obstruction's edge but not overlap it.
             keep_out = gdstk.rectangle((x - reach + 1, y - reach + 1), (x + reach - 1, y + reach - 1))

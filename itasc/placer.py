@@ -109,7 +109,8 @@ class Cell:
         return centred(centre, size, self.t.rules.grid_nm)
 
     def square(self, x, y, size):
-        return (*self.span(x, size)[:1], *self.span(y, size)[:1], *self.span(x, size)[1:], *self.span(y, size)[1:])
+        (left, right), (bottom, top) = self.span(x, size), self.span(y, size)
+        return left, bottom, right, top
 
     def add(self, layer, box, net=None, what=""):
         self.drawing.box(layer, *box)
@@ -454,7 +455,9 @@ def pieces(cell):
 
 
 def check_nets(cell):
-    """Refuse metal of two nets that touch: a wire that crosses another net's wire, contact or rail."""
+    """The metal of each net, as indices into cell.metal, refusing two nets that touch: a wire that crosses
+    another net's wire, contact or rail."""
+    found = {}
     for group in pieces(cell):
         nets = {}
         for i in group:
@@ -464,16 +467,14 @@ def check_nets(cell):
         if len(nets) > 1:
             (a, where_a), (b, where_b) = list(nets.items())[:2]
             raise PlacementError(f"{cell.name}: nets {a} and {b} cross, at {where_a[0]} and {where_b[0]}")
+        for net in nets:
+            found.setdefault(net, []).extend(group)
+    return found
 
 
-def label_pins(cell, pins):
+def label_pins(cell, pins, groups):
     """A pin shape over the li1 of each signal pin's net, labelled at an access point that no met1 covers."""
     t = cell.t
-    groups = {}
-    for group in pieces(cell):
-        nets = {cell.metal[i][2] for i in group} - {None}
-        for net in nets:
-            groups.setdefault(net, []).extend(group)
     blocked = [box for layer, box, net, _ in cell.metal if layer == "met1" and net not in ("VGND", "VPWR")]
     order = sorted(PIN_TRACKS, key=lambda j: abs(j - 4))
     for pin in pins:
@@ -523,6 +524,5 @@ def draw(template, name, record, folder=CELLS):
     draw_npc(cell)
     for index, wire in enumerate(place.get("wire", [])):
         draw_wire(cell, wire, f"{name}: wire {index} ({wire.get('net')}, {wire.get('layer')})")
-    check_nets(cell)
-    label_pins(cell, record.pins)
+    label_pins(cell, record.pins, check_nets(cell))
     return cell.drawing
