@@ -8,7 +8,78 @@ p rows, the poly contacts and bars, and each wire as a path over the grid of col
 and met1 tracks (y = 0.185 + 0.37 j um). Gates sit on the site boundaries, contacts on the columns, so a
 chain of k devices takes k + 1 columns. The placer checks that neighbouring devices of a chain share a net,
 that every wire stays on the grid, and that no two nets touch in li1 or met1. It does not compare the
-result with the schematic; lvs does.
+result with the schematic; lvs does. A wire of VGND or VPWR in li1 that ends on track 0 or 8 runs on into its rail, which is how a gate
+is tied off.
+
+The central five
+----------------
+
+The five cells below are the ones the first routed block uses. Each is set beside the nearest cell of the
+kit's high-speed library, ``sky130_fd_sc_hs``, whose cells sit on the same 3.33 um row and 0.48 um site.
+A DCVS cell gives both rails, so the kit's cell is counted with an ``sky130_fd_sc_hs__inv_1`` for the
+second rail, and the s2d is set beside a ``sky130_fd_sc_hs__buf_1`` with an inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 6 8 8 22 18 6
+
+   * - Cell
+     - Function
+     - Sites
+     - Devices
+     - Gate width (um)
+     - Sizes (um)
+     - Nearest sky130_fd_sc_hs
+     - Its sites
+   * - itasc_inv_1
+     - Y = !A
+     - 2
+     - 2
+     - 1.74
+     - n 0.74, p 1.00
+     - inv_1
+     - 3
+   * - itasc_tapvpwrvgnd_1
+     - well ties
+     - 1
+     - 0
+     - 0
+     - p-tap and n-tap, two licons each
+     - tapvpwrvgnd_1
+     - 1
+   * - itasc_s2d_1
+     - X = A, X_N = !A
+     - 10
+     - 8
+     - 5.80
+     - first stage and pass gate 0.42, outputs n 1.10, p 0.96
+     - buf_1 and inv_1
+     - 4 + 3
+   * - itasc_dcvs_xor2_1
+     - X = A ^ B
+     - 14
+     - 12
+     - 9.88
+     - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
+     - xor2_1 and inv_1
+     - 8 + 3
+   * - itasc_dcvs_ao21_1
+     - X = G | (P & C)
+     - 13
+     - 12
+     - 9.88
+     - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
+     - a21o_1 and inv_1
+     - 7 + 3
+
+Our widths in sites are what ``python -m itasc.build`` prints, and ``tests/test_cells.py`` holds them. The
+device counts and gate widths are counted from the drawn poly over diffusion in ``tests/test_placer.py``,
+against the figures read from each CDL. The kit's widths are the SIZE lines of the sky130hs platform's
+``sky130_fd_sc_hs_merged.lef`` under OpenROAD-flow-scripts (1.44 um for inv_1, 1.92 um for buf_1,
+3.84 um for xor2_1, 3.36 um for a21o_1 and 0.48 um for tapvpwrvgnd_1). The DCVS cells are wider than the
+kit's pairs by about 30%, because each keeps its tree in the n row with nothing above it (see the
+xor2's stick diagram) and its complementary inputs on separate pins. The s2d is wider still, for the
+reason given below.
 
 itasc_inv_1
 -----------
@@ -16,6 +87,139 @@ itasc_inv_1
 One chain a row, VGND and VPWR in column 0 and Y in column 1, with the gate on boundary 1 shared by both
 devices. A is contacted on track 4 beside the gate, with its licon to the left of the poly so that its li1
 clears Y's column, and reaches column 0. The cell is 2 sites wide.
+
+itasc_tapvpwrvgnd_1
+-------------------
+
+The tap is the one central cell with no devices, so it keeps its own generator in ``itasc/cells.py``. It
+is one site wide, with a p-tap of two licons tied to VGND near the bottom rail and an n-tap of two
+licons tied to VPWR near the top. Its psdm runs from the VGND band up to just past the p-tap, and its nsdm
+from there to the VPWR band, so no sliver of either implant is left at the n-well's edge. Its pitch in a
+block is derived in the row template (14.4 um).
+
+itasc_s2d_1
+-----------
+
+The s2d turns a single-rail signal into a pair. A first stage of the least size (MN0, MP0) gives ab = !A,
+and an output inverter (MN2, MP2) turns it back into X = A. On the other side an always-on transmission
+gate (MN1 with its gate on VPWR, MP1 with its gate on VGND) passes A to node c in place of the first
+inverter, and a second output inverter (MN3, MP3) gives X_N = !A. Both paths have one stage of delay before
+their output inverter, so X and X_N cross close together (DR2). A plain inverter chain, where one rail
+passes one more stage, gave 43 to 65 ps of skew at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Device
+     - Terminals (drain, gate, source), W
+     - Role
+   * - MN0, MP0
+     - ab A VGND, ab A VPWR, 0.42 um each
+     - first stage, the least size
+   * - MN1, MP1
+     - c VPWR A, c VGND A, 0.42 um each
+     - pass gate, always on
+   * - MN2, MP2
+     - X ab VGND 1.10 um, X ab VPWR 0.96 um
+     - output inverter for X
+   * - MN3, MP3
+     - X_N c VGND 1.10 um, X_N c VPWR 0.96 um
+     - output inverter for X_N
+
+Each output inverter is 2.06 um of gate, 2.45 times the first stage's 0.84 um, within 10% of e. The
+output nfets stop at 1.10 um because their gates are contacted on track 4, and an nfet wider than that
+comes within 0.19 um of the contact (licon.14) once a poly spacing of 0.30 um moves the devices in from the
+rails. The output pfets stay at one finger, within the p row.
+
+The stick diagram is below. The output inverters take columns 0 to 3, with X and X_N side by side in
+columns 1 and 2, and the first stage takes columns 4 and 5. The pass gate's nfet gate must reach VPWR and
+its pfet gate VGND, and the two ties would cross if both left from one boundary. So the nfet sits in
+columns 6 and 7 of the n row with its poly running straight up to a contact on track 7 that joins the VPWR
+rail, and the pfet sits in columns 8 and 9 of the p row with its poly running straight down to a contact on
+track 1 that joins the VGND rail. Each half leaves two empty columns across from it, which makes the cell
+10 sites. A runs in li1 from the first stage's gate to both halves of the pass gate on track 4. ab crosses
+the outputs in met1 on track 6, and c reaches MN3's gate in met1 on track 2.
+
+.. code-block:: text
+
+   column        0        1        2        3        4        5        6        7        8        9
+
+   p row        VPWR MP2  X       X_N  MP3 VPWR      ab  MP0 VPWR                        A   MP1  c
+                      ab                c                 A                                  VGND
+
+   track 7                X       X_N                ab                  (VPWR) ^        A        c
+   track 6       +============= ab met1 =============*                                   A        c
+   track 5       |        X       X_N                ab                                  A        c
+   track 4       *   (ab) X       X_N   (c) *        ab   (A) A--------------------------A        c
+   track 3                X       X_N       |        ab                A        c-----------------c
+   track 2                                  *============== c met1 =============*
+   track 1                X       X_N                ab                A        c          (VGND) v
+
+   n row        VGND MN2  X       X_N  MN3 VGND      ab  MN0 VGND      A   MN1  c
+                      ab                c                 A                VPWR
+
+``^`` and ``v`` mark a tie running on into the rail. A has access points in columns 5 to 8, and X and X_N
+are side by side in columns 1 and 2 on tracks 1 to 5 and 7, as ``itasc/pins.py`` reads them from
+``lef/itasc_s2d_1.lef``.
+
+Skew
+~~~~
+
+The sizes come from a sweep of the pass gate (0.42, 0.55 and 0.7 um for each device) and of the output
+inverters (nfets of 1.0 to 1.10 um, pfets of 0.92 to 1.0 um, within 10% of e times the first stage) on the
+schematic, with junction estimates on every device, a 50 ps ramp on A and 5 fF on each output. The skew is
+the time between the 50% crossings of X and X_N, worst over both edges of A. The figures come from
+``build/venv/bin/python benches/s2d_skew_sweep.py --cross-check``, run on 2026-12-19 with ngspice 45 and
+the kit's combined models. The least worst skew is at the sizes above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 12 12 12
+
+   * - Corner
+     - Edge of A
+     - A to X (ps)
+     - A to X_N (ps)
+     - Skew (ps)
+     - X 10-90% (ps)
+     - X_N 10-90% (ps)
+   * - tt, 25 C, 1.80 V
+     - rises
+     - 83.5
+     - 64.4
+     - 19.1
+     - 83.4
+     - 40.4
+   * - tt, 25 C, 1.80 V
+     - falls
+     - 93.7
+     - 77.8
+     - 15.8
+     - 40.0
+     - 83.5
+   * - ss, 100 C, 1.60 V
+     - rises
+     - 119.4
+     - 101.4
+     - 18.0
+     - 111.4
+     - 59.8
+   * - ss, 100 C, 1.60 V
+     - falls
+     - 135.8
+     - 109.4
+     - 26.4
+     - 59.5
+     - 111.5
+
+The worst skew is 19.1 ps at tt and 26.4 ps at ss, under the 30 ps of the stretch row. X always comes
+later, because the first stage is weaker than the pass gate it is matched with. Wider pass-gate devices
+only make X_N earlier (35.3 ps with a 0.55 um nfet), and the first stage can't grow without the output
+inverters leaving the band round e. The same run measured the chosen sizes again at a time step of 0.25 ps
+with ngspice's own meas statements, and no delay, skew or slew moved by more than 0.04 ps. The leakage at
+tt is 273 pA with A low and 282 pA with A high. These are schematic figures, and the skew row is judged on
+the extracted cell by the skew bench, which is not written yet.
 
 itasc_dcvs_xor2_1
 -----------------
@@ -78,7 +282,7 @@ with the gate's net below them.
 
 In the diagram ``(A)`` is a poly contact, ``(bar)`` a poly bar's contact, ``*`` an mcon, ``---`` li1 and
 ``===`` met1, and ``+`` marks n1's met1 branch up column 8 to MP0's drain. The two tree chains read
-a0 |A| n1 |A_N| a1 |B| VGND and VGND |B_N| a0 |A_N| n2 |A| a1.
+``a0 |A| n1 |A_N| a1 |B| VGND`` and ``VGND |B_N| a0 |A_N| n2 |A| a1``.
 
 The tree is not planar in li1 (DR12). Its inner nodes a0 and a1 each appear twice, in columns 0 and 5
 and in columns 2 and 7, and both spans cross n1 and n2, so each is joined by a met1 jumper, a0 on
@@ -135,7 +339,7 @@ Each pull-up shares a diffusion chain with an output pfet, so the two have one w
 schematic sweep of the xor2 at sf and 1.62 V, with 5 fF on each output, junction estimates on every device
 (AD = AS = 0.3 W, PD = PS = 2 (W + 0.3)) and mirrored input ramps of 50 ps. The flip runs from the
 switching pair's crossing until both outputs are within 10% of their rails, worst over the eight
-transitions. The figures come from ``build/venv/bin/python benches/xor2_pullup_sweep.py --cross-check``,
+transitions. The figures come from ``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_xor2_1 --cross-check``,
 run on 2026-12-19 with ngspice 45 and the kit's combined models, with the pfets of family a at the
 pull-up width and those of family b at 1.0 um.
 
@@ -203,3 +407,172 @@ time step of 0.25 ps with ngspice's own meas statements and got 255.18 ps, as ``
 These are schematic figures. The review's runs gave 397 ps at 0.42 um and -40 C and 938 ps at 2.0 um,
 against 409.7 ps and 1124.6 ps here, and we have not looked into the gap. The flip and quiescent rows of
 the specification are judged on the extracted cell, where the sweep is to be repeated.
+
+itasc_dcvs_ao21_1
+-----------------
+
+The ao21 is built like the xor2, with its own two trees. The true tree pulls n1 down through MN0 when G is
+high or through MN1 and MN2 in series when P and C are both high, and the complement tree pulls n2 down
+through MN3 in series with MN4 or MN5 in parallel, that is when G is low and P or C is low. The pull-ups
+and output inverters are those of the xor2, and so are the sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Device
+     - Terminals (drain, gate, source)
+     - Role
+   * - MN0
+     - n1 G VGND
+     - true tree, pulls n1 down when G
+   * - MN1, MN2
+     - n1 P m1, m1 C VGND
+     - true tree, pulls n1 down when P & C
+   * - MN3
+     - n2 G_N m2
+     - complement tree, the G_N level
+   * - MN4, MN5
+     - m2 P_N VGND, m2 C_N VGND
+     - complement tree, !P | !C
+   * - MP0, MP1
+     - n1 n2 VPWR, n2 n1 VPWR
+     - cross-coupled pull-ups
+   * - MN6, MP2
+     - X n1 VGND, X n1 VPWR
+     - output inverter for X
+   * - MN7, MP3
+     - X_N n2 VGND, X_N n2 VPWR
+     - output inverter for X_N
+
+Layout
+~~~~~~
+
+Both trees fit one chain of six nfets in columns 0 to 6,
+``m2 |P_N| VGND |C| m1 |P| n1 |G| VGND |C_N| m2 |G_N| n2``, which shares the two VGND contacts between the trees. Its two ends are both m2, and they are
+joined by a met1 jumper on track 1. n1 leaves the middle of the chain in met1 on track 2 and runs on
+track 3 to its bar, with a branch up column 7 to MP0, and n2 leaves the end of the chain in li1 on
+track 3. Columns 7 to 12 hold the pull-ups and output inverters as in the xor2, one column closer, so the
+cell is 13 sites.
+
+.. code-block:: text
+
+   column        0        1        2        3        4        5        6        7        8        9        10       11       12
+
+   p row                                                                        n1  MP0 VPWR MP3 X_N       X   MP2 VPWR MP1  n2
+                                                                                     n2       n2                n1       n1
+
+   track 7                                                                      n1               X_N       X                 n2
+   track 6                    (C)  C--------C       C_N (C_N)                   n1               X_N       X                 n2
+   track 5                                                                     n1*               X_N       X                 n2
+   track 4          (P_N) P_N      P    (P)    (G)   G      G_N  (G_N)          +        *============= n2 met1 =============*
+   track 3                                                             *========+======== n1 met1 ==================*
+     li1                                                               n2--------------(bar)                      (bar)
+   track 2                                  *=========== n1 ===========*
+   track 1       *================= m2 met1 ==================*
+
+   n row         m2  MN4 VGND MN2  m1  MN1  n1  MN0 VGND MN5  m2  MN3  n2               VGND MN7 X_N       X   MN6 VGND
+                     P_N       C        P        G       C_N      G_N                         n2                n1
+
+Each complementary input pair has its gates two apart in the chain, so P_N and P, and G and G_N, are
+contacted on track 4 and reach towards each other, which puts each pair on neighbouring columns. The inner
+two of each, P and G, are contacted across the track so that their li1 keeps 0.17 um from the next pad
+(li.3). C and C_N are three gates apart. They are contacted on track 6, where the empty p row leaves room
+(licon.9 does not apply), and C is strapped one column on. Every pin is on li1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Pair
+     - Access points (column, track)
+     - Side by side
+   * - P_N, P
+     - P_N: (1, 4). P: (2, 4)
+     - columns 1 and 2 on track 4
+   * - G, G_N
+     - G: (4, 4). G_N: (5, 4)
+     - columns 4 and 5 on track 4
+   * - C, C_N
+     - C: (2, 6), (3, 6). C_N: (4, 6)
+     - columns 3 and 4 on track 6
+   * - X_N, X
+     - columns 9 and 10 on tracks 1, 2, 5, 6 and 7
+     - columns 9 and 10 on any of those tracks
+
+The access points are those that ``itasc/pins.py`` reads from ``lef/itasc_dcvs_ao21_1.lef``. Each input
+has one access point or two, as the xor2's B and B_N have, so a router has little choice there.
+
+A planted fault, ``tests/faults/ao21_g_p_swap.patch``, exchanges the nets of the li1 that joins pins G and
+P to their poly contacts in the placement file. The cell is still drawn, with G on the gate in series with
+C, and sign-off's ``faults`` check finds that ``lvs`` on the ao21 catches it (DR15).
+
+Pull-up sweep
+~~~~~~~~~~~~~
+
+The ao21's pull-ups were swept as the xor2's, with
+``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-19.
+Of its 24 transitions, 10 flip the outputs and give the figures below, the worst of each. In the other 14
+the outputs hold, and no glitch came within 0.1 VDD of leaving its rail (the largest was 7 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Pull-up W (um)
+     - a, -40 C (ps)
+     - a, 125 C (ps)
+     - b, -40 C (ps)
+     - b, 125 C (ps)
+   * - 0.42
+     - 407.0
+     - 327.5
+     - 324.1
+     - 294.4
+   * - 0.5
+     - 343.2
+     - 286.3
+     - 285.9
+     - 271.1
+   * - 0.6
+     - 292.3
+     - 258.2
+     - 255.7
+     - 256.2
+   * - 0.7
+     - 259.2
+     - 243.4
+     - 236.5
+     - 249.8
+   * - 0.84
+     - 234.0
+     - 243.7
+     - 223.0
+     - 250.2
+   * - 1.0
+     - 220.0
+     - 259.6
+     - 220.0
+     - 259.6
+   * - 1.2
+     - 222.5
+     - 295.6
+     - 233.0
+     - 288.1
+   * - 1.5
+     - 246.2
+     - 415.7
+     - 266.2
+     - 416.3
+   * - 2.0
+     - 478.7
+     - 1153.4
+     - 601.3
+     - 1121.2
+
+At 0.84 um the worst of the two temperatures is least, 243.7 ps at 125 C, with C rising while G = 0 and
+P = 1, where n1 falls through the series pair MN1 and MN2. So the ao21 takes the xor2's 0.84 um. The
+supply current at the operating point is 8.9 to 9.1 nA at 125 C and 7 to 11 pA at -40 C over the eight
+input states. The same run measured the worst figure again at a 0.25 ps step with meas statements and got
+243.71 ps, as ``itasc/flip.py`` did. As for the xor2, these are schematic figures, and the flip and
+quiescent rows are judged on the extracted cell.

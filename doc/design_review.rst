@@ -30,16 +30,20 @@ First review
        until the cell fails at both temperatures.
      - The flip bench on the four DCVS cells, and the planted fault. Not built yet (``plan:bench:flip``,
        ``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The ``itasc:spec:flip_*`` rows are
-       pending. The xor2's starting width, 0.84 um, comes from a schematic sweep at -40 C and 125 C
-       (``benches/xor2_pullup_sweep.py``, figures in ``doc/cells.rst``), whose measurement code
-       ``itasc/flip.py`` has its tests in ``tests/test_flip.py``.
+       pending. The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, comes from
+       schematic sweeps at -40 C and 125 C (``benches/pullup_sweep.py``, figures in ``doc/cells.rst``),
+       whose measurement code ``itasc/flip.py`` has its tests in ``tests/test_flip.py`` and
+       ``tests/test_pullup_sweep.py``.
    * - DR2, s2d skew
      - An inverter chain in the s2d gives 43 to 65 ps of skew at tt and 62 to 91 ps at ss, against 30 ps.
        The early rail hands the next xor2 a pair with A = A_N = 1 for about 100 ps.
      - High
      - Matched paths to both rails of the s2d. The skew is reported, and a stretch row holds it to 30 ps.
-     - The skew bench and the chain bench. Not built yet (``plan:cell:itasc_s2d_1``,
-       ``plan:bench:skew``, ``plan:bench:chain``, ``plan:spec:skew_s2d``).
+     - The s2d's second path is an always-on transmission gate in place of the first inverter. On its
+       schematic the worst skew is 26.4 ps, at ss on a falling A, from
+       ``benches/s2d_skew_sweep.py --cross-check`` (figures in ``doc/cells.rst``, tests in
+       ``tests/test_s2d_skew.py``). The skew bench on the extracted cell and the chain bench are not built
+       yet (``plan:bench:skew``, ``plan:bench:chain``, ``plan:spec:skew_s2d``).
    * - DR3, logic check of the block within the CI budget
      - Sampling the 17 inputs of the block over 300 moves of about 6.5 s takes 33 min a corner, which is
        past the tool's limit of 30 min.
@@ -158,14 +162,18 @@ Review of the cell generator, taps and implants
        holds three gates in a row and neighbouring gates can't share a track, and licon.9 does not apply
        there since the p row above the tree is empty (``doc/cells.rst``). B and B_N, two sites apart across
        the break between the tree's chains, reach neighbouring columns on track 4, and A and A_N are side by
-       side on track 5. Sign-off's drc passes on the xor2, and the pair test of DR10 covers the pins.
+       side on track 5. In the ao21 every input gate is contacted on track 4 except C and C_N, three gates
+       apart, which are contacted on track 6 over the empty p row. Sign-off's drc passes on both cells, and
+       the pair test of DR10 covers their pins.
    * - DR15, the G/P fault lost its target
      - A fault that patched the ao21's generator has nothing to patch once the placer draws the cell, and a
        swap of G and P in the chain order draws another legal cell that passes lvs.
      - Medium
      - The patch exchanges the wires that join G's and P's poly contacts in the ao21's placement file, and
        lvs on the ao21 catches it.
-     - Not built yet (``plan:fault:ao21_g_p_swap``).
+     - ``tests/faults/ao21_g_p_swap.patch`` exchanges the nets of the li1 that joins pins G and P to their
+       poly contacts in ``cells/itasc_dcvs_ao21_1.toml``. The cell still draws, and sign-off's ``faults``
+       check finds it caught by ``lvs:itasc_dcvs_ao21_1``.
    * - DR16, taps one site apart across a shared rail
      - Three rows of inv_1 and taps, the middle one flipped, with a tap one site from a tap in the next
        row. The old tap's n-tap nsdm and p-tap psdm reached the rails, and the kit's KLayout deck reported

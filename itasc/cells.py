@@ -46,7 +46,7 @@ def tapvpwrvgnd_1(template):
 
 
 GENERATORS = {"itasc_tapvpwrvgnd_1": tapvpwrvgnd_1}
-PLACED = ("itasc_inv_1", "itasc_dcvs_xor2_1")
+PLACED = ("itasc_inv_1", "itasc_s2d_1", "itasc_dcvs_xor2_1", "itasc_dcvs_ao21_1")
 NAMES = (*PLACED, *GENERATORS)
 
 

@@ -10,6 +10,7 @@ from .template import PIN_TRACKS, TRACKS, half
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 SUPPLY = {"n": "VGND", "p": "VPWR"}
+RAILS = ("VGND", "VPWR")
 PADS = ("h", "v", "side")
 
 # keys of each table in [place]
@@ -408,6 +409,14 @@ def draw_wire(cell, wire, where):
             box = (cell.span(x0, across)[0], cell.span(min(y0, y1), along)[0], cell.span(x0, across)[1], cell.span(max(y0, y1), along)[1])
         cell.add(layer, box, net, where)
 
+    # A supply wire in li1 that ends on a rail's track runs on into that rail, so a gate can be tied off.
+    if layer == "li1" and net in RAILS:
+        for (x, y), j in ((points[0], path[0][1]), (points[-1], path[-1][1])):
+            if j in (0, TRACKS - 1):
+                rail = 0 if j == 0 else cell.drawing.height
+                left, right = cell.span(x, across)
+                cell.add(layer, (left, min(y, rail), right, max(y, rail)), net, where)
+
     vias = wire.get("vias", [])
     if vias and layer != "met1":
         raise PlacementError(f"{where}: only a met1 wire has vias")
@@ -475,7 +484,7 @@ def check_nets(cell):
 def label_pins(cell, pins, groups):
     """A pin shape over the li1 of each signal pin's net, labelled at an access point that no met1 covers."""
     t = cell.t
-    blocked = [box for layer, box, net, _ in cell.metal if layer == "met1" and net not in ("VGND", "VPWR")]
+    blocked = [box for layer, box, net, _ in cell.metal if layer == "met1" and net not in RAILS]
     order = sorted(PIN_TRACKS, key=lambda j: abs(j - 4))
     for pin in pins:
         shapes = [cell.metal[i][1] for i in groups.get(pin, []) if cell.metal[i][0] == "li1"]

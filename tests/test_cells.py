@@ -10,8 +10,9 @@ from itasc.layout import Drawing, LayoutError
 from itasc.placer import PlacementError
 
 INV, XOR, TAP = "itasc_inv_1", "itasc_dcvs_xor2_1", "itasc_tapvpwrvgnd_1"
+AO21, S2D = "itasc_dcvs_ao21_1", "itasc_s2d_1"
 NAMES = cells.NAMES
-SITES = {INV: 2, XOR: 14, TAP: 1}
+SITES = {INV: 2, S2D: 10, XOR: 14, AO21: 13, TAP: 1}
 EDITS = [None, ("poly.space", "0.25"), ("met1.rail_width", "0.52"), ("nwell.enclose_pdiff", "0.20")]
 
 
@@ -73,7 +74,7 @@ def test_cells_are_whole_sites_inside_their_boundary(made, edit):
 
 
 def test_committed_widths(committed):
-    assert {name: drawing.width for name, drawing in draw(committed).items()} == {INV: 960, XOR: 6720, TAP: 480}
+    assert {name: drawing.width for name, drawing in draw(committed).items()} == {INV: 960, S2D: 4800, XOR: 6720, AO21: 6240, TAP: 480}
 
 
 def test_inv_1_devices(committed):
@@ -347,7 +348,7 @@ def orientations(drawings):
 def test_every_pair_abuts(made, edit):
     t = made(edit)
     placements = list(orientations(draw(t)))
-    assert len(placements) == 2 * len(NAMES) == 6
+    assert len(placements) == 2 * len(NAMES) == 10
     for (left_name, left), (right_name, right) in itertools.product(placements, repeat=2):
         assert abutment_misses(left, right) == [], f"{left_name} then {right_name}"
         assert implant_misses(left, right, t) == [], f"{left_name} then {right_name}"
@@ -355,7 +356,7 @@ def test_every_pair_abuts(made, edit):
 
 def test_edge_holds_the_rails_wells_and_implants(committed):
     logic = ([(-190, 1915)], [(1915, 3520)])
-    implants = {INV: logic, XOR: logic, TAP: ([(-190, 190), (1190, 3140)], [(190, 1190), (3140, 3520)])}
+    implants = {INV: logic, S2D: logic, XOR: logic, AO21: logic, TAP: ([(-190, 190), (1190, 3140)], [(190, 1190), (3140, 3520)])}
     for name, drawing in draw(committed).items():
         for x in (0, drawing.width):
             profile = edge(drawing, x)
@@ -508,7 +509,8 @@ def test_signal_labels_sit_on_access_points_and_pins(made, edit):
     drawings = draw(t)
     signals = {name: sorted(text for layer, text, x, y in drawing.labels if layer == "li1.label")
                for name, drawing in drawings.items()}
-    assert signals == {INV: ["A", "Y"], XOR: ["A", "A_N", "B", "B_N", "X", "X_N"], TAP: []}
+    assert signals == {INV: ["A", "Y"], S2D: ["A", "X", "X_N"], XOR: ["A", "A_N", "B", "B_N", "X", "X_N"],
+                       AO21: ["C", "C_N", "G", "G_N", "P", "P_N", "X", "X_N"], TAP: []}
     for name, drawing in drawings.items():
         assert signals[name] == sorted(record.load(name).pins)
         points = set(t.pin_points(drawing.width))

@@ -171,7 +171,7 @@ def test_every_complementary_pair_sits_on_one_track_one_site_apart():
             assert choices, f"{name} {first} {second}"
             assert all(abs(i - k) == 1 for j, i, k in choices)
             pairs += 1
-    assert pairs == 3
+    assert pairs == 8
 
 
 LEF = """MACRO cell
@@ -295,6 +295,45 @@ def test_a_licon_too_large_for_the_gate_pitch_is_refused(rules_with, copied):
         copied(XOR2, t=template.make(rules_with("licon.size", "0.18")))
 
 
+# Ties to the rails
+
+def covered(drawing, x, low, high):
+    """Whether li1 covers the line at x from y = low to y = high without a gap."""
+    reach = low
+    for y0, y1 in sorted((box[1], box[3]) for box in drawing.shapes["li1"] if box[0] <= x <= box[2]):
+        if y0 <= reach:
+            reach = max(reach, y1)
+    return reach >= high
+
+
+def test_a_supply_wire_on_a_rails_track_runs_into_the_rail(copied):
+    # Column 8 of the xor2's n row is empty. A VGND wire there from track 1 to track 0 (y = 0.185 um)
+    # runs on to the rail's centre.
+    drawing = copied(XOR2, append('[[place.wire]]\nnet = "VGND"\nlayer = "li1"\npath = [[8, 1], [8, 0]]\n'))
+    assert covered(drawing, 4080, 0, 555)
+
+
+def test_a_supply_wire_one_track_short_of_its_rail_stops_there(copied):
+    drawing = copied(XOR2, append('[[place.wire]]\nnet = "VGND"\nlayer = "li1"\npath = [[8, 2], [8, 1]]\n'))
+    assert covered(drawing, 4080, 470, 925)
+    assert not covered(drawing, 4080, 0, 470)
+
+
+@pytest.mark.parametrize("net, path", [("VPWR", "[[8, 1], [8, 0]]"), ("VGND", "[[3, 7], [3, 8]]")])
+def test_a_tie_into_the_other_rail_is_refused(copied, net, path):
+    # each wire ends a track short of the other rail, so only its run into that rail meets it
+    wire = f'[[place.wire]]\nnet = "{net}"\nlayer = "li1"\npath = {path}\n'
+    with pytest.raises(PlacementError, match="VGND and VPWR cross|VPWR and VGND cross"):
+        copied(XOR2, append(wire))
+
+
+def test_the_s2d_ties_its_pass_gate_to_the_far_rails(copied):
+    # MN1's gate is contacted on track 7 and reaches column 7 (x = 3.60 um), MP1's on track 1 and column 9
+    drawing = copied("itasc_s2d_1")
+    assert covered(drawing, 3600, 2775, drawing.height)
+    assert covered(drawing, 4560, 0, 555)
+
+
 # The drawn devices against the schematic
 
 def gates(drawing):
@@ -317,6 +356,27 @@ def test_the_xor2_draws_the_devices_of_its_schematic(copied):
     widths = gates(copied(XOR2))
     assert len(widths) == 12
     assert sum(widths) == 6 * 840 + 2 * 740 + 4 * 840 == 9880
+
+
+@pytest.mark.parametrize("name, widths", [("itasc_inv_1", [740, 1000]), ("itasc_tapvpwrvgnd_1", [])])
+def test_the_inverter_and_the_tap_draw_their_devices(name, widths):
+    # inv_1's CDL gives an nfet of 0.74 um and a pfet of 1.0 um, and the tap has no device
+    assert gates(cells.draw(template.make(), name)) == widths
+
+
+def test_the_ao21_draws_the_devices_of_its_schematic(copied):
+    # Read from cells/itasc_dcvs_ao21_1.cdl: the same sizes as the xor2's, in two trees of three.
+    widths = gates(copied("itasc_dcvs_ao21_1"))
+    assert widths == sorted([840] * 6 + [840] * 2 + [740] * 2 + [840] * 2)
+    assert sum(widths) == 9880
+
+
+def test_the_s2d_draws_the_devices_of_its_schematic(copied):
+    # Read from cells/itasc_s2d_1.cdl: the first stage and the pass gate at 0.42 um, the output nfets at
+    # 1.10 um and the output pfets at 0.96 um.
+    widths = gates(copied("itasc_s2d_1"))
+    assert widths == [420] * 4 + [960] * 2 + [1100] * 2
+    assert sum(widths) == 5800
 
 
 # Contact extents

@@ -47,5 +47,5 @@ SIGNOFF OPEN.
 | `lef/` | generated LEF, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
-| `benches/` | studies run on demand outside CI, such as the xor2's pull-up sweep (`itasc/flip.py` measures it) |
+| `benches/` | studies run on demand outside CI: the pull-up sweeps of the DCVS cells and the s2d's skew sweep, with `itasc/flip.py` measuring |
 | `tests/` | pytest, with planted faults for sign-off in `tests/faults/` |
