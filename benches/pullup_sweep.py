@@ -2,10 +2,7 @@
 
 import argparse
 import itertools
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -14,12 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itasc import flip  # noqa: E402
+from itasc import flip, spice  # noqa: E402
 
 SWEEP = ROOT / "build" / "sweep"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 CORNER = "sf"
 VDD = 1.62
@@ -307,7 +301,7 @@ def deck(run):
     lines = [
         f"{run.cell} flip, family {run.family}: pull-ups {run.width} um, inverter pfets {run.inverter_pfet} um, "
         f"{CORNER}, {VDD} V, {run.temp} C",
-        f".lib {MODELS} {CORNER}",
+        f".lib {spice.MODELS} {CORNER}",
         f".temp {run.temp}",
         cell_subckt(run.cell, widths),
     ]
@@ -349,16 +343,7 @@ def deck(run):
 
 def simulate(run):
     """Write the run's deck in a fresh folder and run ngspice on it."""
-    if run.folder.exists():
-        shutil.rmtree(run.folder)
-    run.folder.mkdir(parents=True)
-    (run.folder / "deck.sp").write_text(deck(run))
-    shutil.copyfile(SPINIT, run.folder / ".spiceinit")
-    with (run.folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise SweepError(f"{run.folder}: ngspice exited with {result.returncode}, see ngspice.log")
+    spice.run(run.folder, deck(run))
     return run
 
 
@@ -512,7 +497,7 @@ def cross_check(result):
 def command_line():
     try:
         return main()
-    except (SweepError, flip.FlipError) as error:
+    except (SweepError, flip.FlipError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -3,10 +3,7 @@
 import argparse
 import csv
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,14 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from itasc import flip  # noqa: E402
+from itasc import flip, spice  # noqa: E402
 
 CELL = "itasc_s2d_1"
 CDL = ROOT / "cells" / f"{CELL}.cdl"
 SWEEP = ROOT / "build" / "s2d_sweep"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 
 @dataclass(frozen=True)
@@ -225,7 +219,7 @@ def deck(run, schematic):
     corner = run.corner
     lines = [
         f"{CELL} skew, {len(run.sizings)} sizings, {corner.label}",
-        f".lib {MODELS} {corner.name}",
+        f".lib {spice.MODELS} {corner.name}",
         f".temp {corner.temp}",
     ]
     for index, sizing in enumerate(run.sizings, 1):
@@ -276,16 +270,7 @@ def simulate(run, schematic, reuse=False):
                 return run
         except FileNotFoundError:
             pass
-    if run.folder.exists():
-        shutil.rmtree(run.folder)
-    run.folder.mkdir(parents=True)
-    (run.folder / "deck.sp").write_text(text)
-    shutil.copyfile(SPINIT, run.folder / ".spiceinit")
-    with (run.folder / "ngspice.log").open("w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run.folder, stdout=log,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if result.returncode != 0:
-        raise SweepError(f"{run.folder}: ngspice exited with {result.returncode}, see ngspice.log")
+    spice.run(run.folder, text)
     return run
 
 
@@ -551,7 +536,7 @@ def cross_check(schematic, sizing, results):
 def command_line():
     try:
         return main()
-    except (SweepError, flip.FlipError) as error:
+    except (SweepError, flip.FlipError, spice.SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
