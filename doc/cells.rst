@@ -513,7 +513,8 @@ Pull-up sweep
 The ao21's pull-ups were swept as the xor2's, with
 ``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-19.
 Of its 24 transitions, 10 flip the outputs and give the figures below, the worst of each. In the other 14
-the outputs hold, and no glitch came within 0.1 VDD of leaving its rail (the largest was 7 mV).
+the outputs hold, and at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um and
+125 C).
 
 .. list-table::
    :header-rows: 1
