@@ -25,8 +25,6 @@ INVERTER_PFET_B = "1.0"                                                      # u
 PULL_UPS = ("MP0", "MP1")
 INVERTER_PFETS = ("MP2", "MP3")
 LEAST_WIDTH = 0.42           # um, the models have no bin below it (DR11)
-# Junctions for the sweep only, in um and um2, because the combined models set .option scale=1.0u.
-JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
 LOAD = "5f"                  # on each output
 
 HOLD = 2e-9                  # s, inputs at their first state
@@ -219,9 +217,7 @@ def cell_subckt(cell, widths):
         width = float(widths.get(name, width))
         if width < LEAST_WIDTH:
             raise SweepError(f"{name}: W = {width:g} um is below the models' least width {LEAST_WIDTH} um")
-        area, perimeter = width * JUNCTION, 2 * (width + JUNCTION)
-        lines.append(f"X{name} {d} {g} {s} {b} {model} W={width:g} L={length} "
-                     f"AD={area:.6g} AS={area:.6g} PD={perimeter:.6g} PS={perimeter:.6g}")
+        lines.append(spice.device(name, (d, g, s, b), model, width, length))
         seen.add(name)
     if missing := sorted(set(widths) - seen):
         raise SweepError(f"{path}: no device {', '.join(missing)}")
@@ -257,21 +253,14 @@ def glitch(case, index, path):
     rail once the ramp starts, and the time in s from the pair's crossing until both are within the band
     again, or None if they never leave it."""
     table = flip.read_table(path, case.name)
-
-    def vector(name):
-        try:
-            return table[name]
-        except KeyError:
-            raise flip.FlipError(f"{case.name}: the table has no vector {name}") from None
-
-    time = vector("time")
-    signal, complement = (vector(name) for name in pair(case, index))
+    time = flip.vector(table, "time", case.name)
+    signal, complement = (flip.vector(table, name, case.name) for name in pair(case, index))
     start = flip.crossing(time, [a - b for a, b in zip(signal, complement)], 0.0,
                           f"{case.name}: input pair {' and '.join(pair(case, index))}")
     band = flip.BAND * VDD
     peak, settled = 0.0, []
     for name, rail in rails(case, index):
-        values = vector(name)
+        values = flip.vector(table, name, case.name)
         distance = max(abs(value - rail) for t, value in zip(time, values) if t >= HOLD)
         peak = max(peak, distance)
         if distance > band:

@@ -45,8 +45,6 @@ LEAST_WIDTH = 0.42           # um, the models have no bin below it
 # An output nfet must stay 0.19 um (licon.14) below the poly contact of its gate on track 4, also when a
 # poly spacing of 0.30 um moves the devices in from the rails, and a pfet must fit the p row.
 WIDEST = {"nfet": 1.10, "pfet": 1.00}    # um
-# Junctions for the sweep only, in um and um2, because the combined models set .option scale=1.0u.
-JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
 LOAD = "5f"                  # on each output
 
 HOLD = 0.2e-9                # s, A at its first state
@@ -147,9 +145,7 @@ def cell_subckt(schematic, widths, name=CELL):
         if not LEAST_WIDTH <= width <= WIDEST[device.kind]:
             raise SweepError(f"{device.name}: W = {width:g} um is outside {LEAST_WIDTH} to "
                              f"{WIDEST[device.kind]} um, the models' least width and the row's height")
-        area, perimeter = width * JUNCTION, 2 * (width + JUNCTION)
-        lines.append(f"X{device.name} {' '.join(device.nodes)} {device.model} W={width:g} L={device.length} "
-                     f"AD={area:.6g} AS={area:.6g} PD={perimeter:.6g} PS={perimeter:.6g}")
+        lines.append(spice.device(device.name, device.nodes, device.model, width, device.length))
     lines.append(f".ENDS {name}")
     return "\n".join(lines)
 
@@ -286,13 +282,6 @@ class Timing:
         return abs(self.delay_x - self.delay_x_n)
 
 
-def vector(table, name, what):
-    try:
-        return table[name]
-    except KeyError:
-        raise flip.FlipError(f"{what}: the table has no vector {name}") from None
-
-
 def output_edge(time, values, rises, vdd, what):
     """(50% time, 10 to 90% time) of an output that rises or falls once from its rail."""
     half = vdd / 2
@@ -308,8 +297,8 @@ def output_edge(time, values, rises, vdd, what):
 
 def edge_timing(table, edge, names, vdd, what):
     """Timing of one edge of A from a table holding the vectors names, (A, X, X_N)."""
-    time = vector(table, "time", what)
-    source, x, x_n = (vector(table, name, what) for name in names)
+    time = flip.vector(table, "time", what)
+    source, x, x_n = (flip.vector(table, name, what) for name in names)
     start = flip.crossing(time, source, vdd / 2, f"{what}: input {names[0]}")
     at_x, slew_x = output_edge(time, x, edge.rises, vdd, f"{what}: output {names[1]}")
     at_x_n, slew_x_n = output_edge(time, x_n, not edge.rises, vdd, f"{what}: output {names[2]}")

@@ -147,22 +147,23 @@ def settling(time, values, target, band, what, start=None):
                     f"switch")
 
 
+def vector(table, name, what):
+    """One vector of a table by name."""
+    try:
+        return table[name]
+    except KeyError:
+        raise FlipError(f"{what}: the table has no vector {name}") from None
+
+
 def flip(table, transition, vdd):
     """The flip time of one transition, in seconds, from its table (see read_table), with the settling
     band BAND * vdd each side of each output's final rail."""
     what = transition.name
-
-    def vector(name):
-        try:
-            return table[name]
-        except KeyError:
-            raise FlipError(f"{what}: the table has no vector {name}") from None
-
-    time = vector("time")
-    signal, complement = (vector(name) for name in transition.pair)
+    time = vector(table, "time", what)
+    signal, complement = (vector(table, name, what) for name in transition.pair)
     difference = [a - b for a, b in zip(signal, complement)]
     start = crossing(time, difference, 0.0, f"{what}: input pair {' and '.join(transition.pair)}")
-    settled = max(settling(time, vector(name), rail, BAND * vdd, f"{what}: output {name}", start)
+    settled = max(settling(time, vector(table, name, what), rail, BAND * vdd, f"{what}: output {name}", start)
                   for name, rail in transition.outputs)
     if settled <= start:
         raise FlipError(f"{what}: the outputs settle at {settled:g} s, not after the pair crosses at {start:g} s")

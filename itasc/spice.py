@@ -10,8 +10,19 @@ MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
 
+# Junctions for schematic benches, in um and um2, because the combined models set .option scale=1.0u.
+JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def device(name, nodes, model, width, length):
+    """A CDL device as an X instance of the kit's subcircuit, W in um, with junction estimates."""
+    area, perimeter = width * JUNCTION, 2 * (width + JUNCTION)
+    return (f"X{name} {' '.join(nodes)} {model} W={width:g} L={length} "
+            f"AD={area:.6g} AS={area:.6g} PD={perimeter:.6g} PS={perimeter:.6g}")
 
 
 def run(folder, deck):

@@ -50,3 +50,10 @@ def test_a_missing_spinit_raises(fake, tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "SPINIT", tmp_path / "missing" / "spinit")
     with pytest.raises(spice.SpiceError, match="spinit is missing"):
         spice.run(tmp_path / "run", "* title\n.end\n")
+
+
+def test_a_device_carries_junctions_of_its_width():
+    # 0.84 um wide with 0.3 um of diffusion beside the gate: 0.252 um2 and 2.28 um each side
+    line = spice.device("MN0", ("n1", "A", "a0", "VNB"), "sky130_fd_pr__nfet_01v8", 0.84, "0.15")
+    assert line == ("XMN0 n1 A a0 VNB sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 "
+                    "AD=0.252 AS=0.252 PD=2.28 PS=2.28")
