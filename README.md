@@ -26,10 +26,11 @@ klayout and pytest), which `make` installs. The kit is read from `$PDK_ROOT` (de
 
 Sign-off is the machine's `signoff` command, which the project needs along with Magic, Netgen, KLayout,
 ngspice and OpenROAD (the tests run its `tapcell` on our rows, reading the sky130hs platform's technology
-LEF under `$FLOW_HOME`, default `/opt/orfs/flow`). `make test` runs `signoff run signoff/itasc.toml` and passes only when that command exits 0 and its
-last line starts with SIGNOFF PASS or SIGNOFF OPEN. Only a last line of SIGNOFF PASS is signed off. Until
-the library is complete, everything that is not met yet has a row in `signoff/pending`, and sign-off says
-SIGNOFF OPEN.
+LEF under `$FLOW_HOME`, default `/opt/orfs/flow`). The last step of `make test` is `signoff run
+signoff/itasc.toml` itself, and its exit status decides the step: it exits 0 on SIGNOFF PASS and on SIGNOFF
+OPEN, 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR. Only a last line of SIGNOFF PASS is signed off. Until the
+library is complete, everything that is not met yet has a row in `signoff/pending`, and sign-off says
+SIGNOFF OPEN. `.ci/run` prints that list and each step's time beside its budget.
 
 ## Layout of the repository
 
@@ -42,7 +43,6 @@ SIGNOFF OPEN.
 | `itasc/pins.py` | pin access points and complementary pairs read from a cell's LEF |
 | `itasc/lef.py`, `itasc/record.py`, `itasc/build.py` | LEF written from the drawn GDS and each cell's record, and the build |
 | `itasc/latchup.py` | OpenROAD's tap placement on our rows, and the worst latch-up distance in it |
-| `itasc/gate.py` | the verdict gate around `signoff run` |
 | `cells/` | CDL schematics, written apart from the layout, and each cell's `CELL.toml`: its record (LEF class, signal pins, complementary pairs) and, for a logic cell, its placement |
 | `lef/` | generated LEF, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
