@@ -9,7 +9,9 @@ and met1 tracks (y = 0.185 + 0.37 j um). Gates sit on the site boundaries, conta
 chain of k devices takes k + 1 columns. The placer checks that neighbouring devices of a chain share a net,
 that every wire stays on the grid, and that no two nets touch in li1 or met1. It does not compare the
 result with the schematic; lvs does. A wire of VGND or VPWR in li1 that ends on track 0 or 8 runs on into its rail, which is how a gate
-is tied off.
+is tied off. Wires are drawn at least width. A met1 jumper widens to the mcon's enclosure (0.23 by 0.29 um)
+only at its mcons, so that its run leaves room for a router's via1 on an access point of the next track
+(DR18).
 
 The central five
 ----------------
@@ -80,6 +82,43 @@ against the figures read from each CDL. The kit's widths are the SIZE lines of t
 kit's pairs by about 30%, because each keeps its tree in the n row with nothing above it (see the
 xor2's stick diagram) and its complementary inputs on separate pins. The s2d is wider still, for the
 reason given below.
+
+Pin access
+----------
+
+A router reaches a pin on li1 through an mcon and a via1 stacked on one access point, where a met1 track
+crosses a column. ``itasc/pins.py`` keeps a point that a pin's li1 covers only where the larger of the two
+met1 pads, the via1's at 0.26 um, stays 0.14 um (m1.2) from all met1 in the cell. A pair point is a
+point of each pin of a pair on one track, in neighbouring columns. The counts below are what
+``python -m itasc.pins`` prints from the committed LEF, and ``tests/test_placer.py`` holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Cell
+     - Access points of each pin
+     - Pair points
+   * - itasc_inv_1
+     - A 1, Y 7
+     -
+   * - itasc_s2d_1
+     - A 9, X 6, X_N 6
+     - X and X_N 6
+   * - itasc_dcvs_xor2_1
+     - A 12, A_N 5, B 1, B_N 1, X 5, X_N 5
+     - A and A_N 1, B and B_N 1, X_N and X 5
+   * - itasc_dcvs_ao21_1
+     - G 1, G_N 1, P 1, P_N 1, C 2, C_N 1, X 5, X_N 5
+     - P_N and P 1, G and G_N 1, C and C_N 1, X_N and X 5
+   * - itasc_tapvpwrvgnd_1
+     - no signal pins
+     -
+
+Before, the jumpers were drawn at the mcon's enclosure along their whole length. ``itasc/pins.py``, run
+with the via1's pad on the LEF of that layout, left the xor2's B and B_N with no point, X and X_N of the
+xor2 and the ao21 with 3 each, and the s2d's A, X and X_N with 7, 4 and 4. Least-width runs gave every
+point back, and no cell grew.
 
 itasc_inv_1
 -----------
@@ -304,7 +343,7 @@ Pins and pairs
 
 Each complementary pair has access points on one met1 track in neighbouring columns (DR10). The access
 points below are those that ``itasc/pins.py`` reads from ``lef/itasc_dcvs_xor2_1.lef``, leaving out any
-whose via pad would come closer than 0.14 um to met1 in the cell.
+whose via1 pad would come closer than 0.14 um to met1 in the cell.
 
 .. list-table::
    :header-rows: 1

@@ -1,12 +1,15 @@
 """Pin access read from a cell's LEF: which access points each signal pin covers, and where a pair can be routed."""
 
-import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
+from . import cells, record, template as row_template
 from .template import PIN_TRACKS
+
+LEF = Path(__file__).resolve().parent.parent / "lef"
 
 
 class PinError(ValueError):
@@ -80,17 +83,23 @@ def read_lef(path):
     return macros
 
 
+def via_pad(template):
+    """Side of the met1 pad under a stacked mcon and via1, the larger of the two enclosures."""
+    mcon = template["mcon.size"] + 2 * template["met1.enclose_mcon"]
+    via = template["via.size"] + 2 * template["via.met1_enclose"]
+    return max(mcon, via)
+
+
 def access(template, macro, pin):
     """The access points, as (column, track), that a pin's li1 covers and no met1 obstruction comes near.
 
-    A router drops a via's met1 pad on the point, so a point whose pad would come closer than the met1
-    spacing to an obstruction can't be used.
+    A router stacks an mcon and a via1 on the point, so a point whose larger met1 pad of the two would
+    come closer than the met1 spacing to an obstruction can't take a wire up to met2.
     """
     if pin not in macro.pins:
         raise PinError(f"{macro.name}: no PIN {pin}")
     shapes = [gdstk.Polygon(polygon) for polygon in macro.pins[pin].get("li1", [])]
-    pad = template["mcon.size"] + 2 * template["met1.enclose_mcon"]
-    reach = pad // 2 + template["met1.space"]
+    reach = via_pad(template) // 2 + template["met1.space"]
     blocked = [gdstk.Polygon(polygon) for polygon in macro.obstructions.get("met1", [])]
     points = []
     for i, x in enumerate(template.columns(macro.width)):
@@ -114,3 +123,30 @@ def pair_points(template, macro, first, second):
     """
     a, b = set(access(template, macro, first)), set(access(template, macro, second))
     return sorted((j, i, k) for i, j in a for k, m in b if m == j and abs(i - k) == 1)
+
+
+def counts(template, name, folder=LEF):
+    """Access points of each signal pin, and pair points of each pair, in a cell's LEF in folder."""
+    macros = read_lef(Path(folder) / f"{name}.lef")
+    if name not in macros:
+        raise PinError(f"{folder}/{name}.lef: no MACRO {name}")
+    macro, cell = macros[name], record.load(name)
+    pins = {pin: len(access(template, macro, pin)) for pin in cell.pins}
+    pairs = {(first, second): len(pair_points(template, macro, first, second)) for first, second in cell.pairs}
+    return pins, pairs
+
+
+def main():
+    t = row_template.make()
+    for name in cells.NAMES:
+        pins, pairs = counts(t, name)
+        line = ", ".join(f"{pin} {n}" for pin, n in pins.items()) or "no signal pins"
+        pair_line = ", ".join(f"{a}/{b} {n}" for (a, b), n in pairs.items())
+        print(f"{name}: {line}" + (f"; pairs {pair_line}" if pair_line else ""))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except PinError as error:
+        sys.exit(f"itasc.pins: {error}")

@@ -27,7 +27,6 @@ class PlacementError(LayoutError):
 
 @dataclass(frozen=True)
 class Device:
-    name: str
     drain: str
     gate: str
     source: str
@@ -55,7 +54,7 @@ def read_devices(path, cell):
             width = round(float(sizes["w"]) * 1000)
         except ValueError:
             raise PlacementError(f"{path}: {words[0]} has no readable W") from None
-        devices[words[0]] = Device(words[0], words[1], words[2], words[3], width)
+        devices[words[0]] = Device(words[1], words[2], words[3], width)
     return devices
 
 
@@ -394,38 +393,42 @@ def draw_wire(cell, wire, where):
         raise PlacementError(f"{where}: a wire needs a path of [column, track] points")
     points = [on_grid(cell, point, where) for point in path]
 
-    # li1 at its least width; met1 as wide as an mcon's enclosure, ends past a via by the end enclosure
-    if layer == "li1":
-        across = along = t["li1.width"]
-    else:
-        across = t["mcon.size"] + 2 * t["met1.enclose_mcon"]
-        along = t["mcon.size"] + 2 * t["met1.enclose_mcon_end"]
+    # Wires run at least width. A met1 jumper widens to the mcon's enclosure only at its vias, because a
+    # wide run beside an access point on the next track leaves no room for the router's via1 pad (DR18).
+    width = t["li1.width"] if layer == "li1" else t["met1.width"]
     for (x0, y0), (x1, y1) in zip(points, points[1:] or points):
         if x0 != x1 and y0 != y1:
             raise PlacementError(f"{where}: segment from ({x0}, {y0}) to ({x1}, {y1}) nm runs off the grid's lines")
-        if y0 == y1:
-            box = (cell.span(min(x0, x1), along)[0], cell.span(y0, across)[0], cell.span(max(x0, x1), along)[1], cell.span(y0, across)[1])
-        else:
-            box = (cell.span(x0, across)[0], cell.span(min(y0, y1), along)[0], cell.span(x0, across)[1], cell.span(max(y0, y1), along)[1])
-        cell.add(layer, box, net, where)
+        low_x, high_x = cell.span(min(x0, x1), width)[0], cell.span(max(x0, x1), width)[1]
+        low_y, high_y = cell.span(min(y0, y1), width)[0], cell.span(max(y0, y1), width)[1]
+        cell.add(layer, (low_x, low_y, high_x, high_y), net, where)
 
     # A supply wire in li1 that ends on a rail's track runs on into that rail, so a gate can be tied off.
     if layer == "li1" and net in RAILS:
         for (x, y), j in ((points[0], path[0][1]), (points[-1], path[-1][1])):
             if j in (0, TRACKS - 1):
                 rail = 0 if j == 0 else cell.drawing.height
-                left, right = cell.span(x, across)
+                left, right = cell.span(x, width)
                 cell.add(layer, (left, min(y, rail), right, max(y, rail)), net, where)
 
     vias = wire.get("vias", [])
     if vias and layer != "met1":
         raise PlacementError(f"{where}: only a met1 wire has vias")
     size = t["mcon.size"]
+    across = size + 2 * t["met1.enclose_mcon"]
+    along = size + 2 * t["met1.enclose_mcon_end"]
     for point in vias:
         x, y = on_grid(cell, point, where)
-        if (x, y) not in points and not any(min(a[0], b[0]) <= x <= max(a[0], b[0]) and min(a[1], b[1]) <= y <= max(a[1], b[1])
-                                            for a, b in zip(points, points[1:])):
+        runs = [(a, b) for a, b in zip(points, points[1:] or points)
+                if min(a[0], b[0]) <= x <= max(a[0], b[0]) and min(a[1], b[1]) <= y <= max(a[1], b[1])]
+        if not runs:
             raise PlacementError(f"{where}: via {point} is not on the wire")
+
+        # the pad lies along the first run through the via
+        (x0, y0), (x1, y1) = runs[0]
+        wide, tall = (along, across) if y0 == y1 else (across, along)
+        (left, right), (bottom, top) = cell.span(x, wide), cell.span(y, tall)
+        cell.add("met1", (left, bottom, right, top), net, f"via {point} of {where}")
         box = cell.square(x, y, size)
         cell.drawing.box("mcon", *box)
         cell.add("li1", box, net, f"via {point} of {where}")

@@ -59,9 +59,24 @@ def test_a_wire_off_the_grid_is_refused(copied, path, message):
 
 
 def test_a_wire_at_the_grid_edge_is_drawn(copied):
-    wire = '[[place.wire]]\nnet = "spare"\nlayer = "met1"\npath = [[13, 7], [13, 7]]\n'
+    wire = '[[place.wire]]\nnet = "n2"\nlayer = "met1"\npath = [[13, 7], [13, 7]]\nvias = [[13, 7]]\n'
     drawing = copied(XOR2, append(wire))
     assert (6335, 2660, 6625, 2890) in drawing.shapes["met1"]
+
+
+def test_a_met1_jumper_runs_at_least_width_and_widens_at_its_mcons(copied):
+    # n1 on track 3 (y = 1.295 um) from column 1 (x = 0.72 um) to column 12 (x = 6.0 um), mcons at both ends
+    met1 = copied(XOR2).shapes["met1"]
+    assert (650, 1225, 6070, 1365) in met1
+    assert (575, 1180, 865, 1410) in met1
+    assert (5855, 1180, 6145, 1410) in met1
+
+
+def test_a_vertical_jumpers_pad_lies_along_it(copied):
+    # n1's branch up column 8 (x = 4.08 um) to its mcon on track 5 (y = 2.035 um)
+    met1 = copied(XOR2).shapes["met1"]
+    assert (4010, 1225, 4150, 2105) in met1
+    assert (3965, 1890, 4195, 2180) in met1
 
 
 @pytest.mark.parametrize("edit, nets", [
@@ -174,6 +189,40 @@ def test_every_complementary_pair_sits_on_one_track_one_site_apart():
     assert pairs == 8
 
 
+# access points and pair points of each committed LEF, as doc/cells.rst gives them
+ACCESS = {
+    "itasc_inv_1": ({"A": 1, "Y": 7}, {}),
+    "itasc_s2d_1": ({"A": 9, "X": 6, "X_N": 6}, {("X", "X_N"): 6}),
+    "itasc_dcvs_xor2_1": ({"A": 12, "A_N": 5, "B": 1, "B_N": 1, "X": 5, "X_N": 5},
+                          {("A", "A_N"): 1, ("B", "B_N"): 1, ("X_N", "X"): 5}),
+    "itasc_dcvs_ao21_1": ({"G": 1, "G_N": 1, "P": 1, "P_N": 1, "C": 2, "C_N": 1, "X": 5, "X_N": 5},
+                          {("P_N", "P"): 1, ("G", "G_N"): 1, ("C", "C_N"): 1, ("X_N", "X"): 5}),
+    "itasc_tapvpwrvgnd_1": ({}, {}),
+}
+
+
+@pytest.mark.parametrize("name", cells.NAMES)
+def test_each_pin_and_pair_keeps_its_access_points(name):
+    assert pins.counts(template.make(), name) == ACCESS[name]
+
+
+def test_a_cell_whose_lef_is_missing_fails(tmp_path):
+    for name in cells.NAMES:
+        if name != XOR2:
+            shutil.copy(ROOT / "lef" / f"{name}.lef", tmp_path)
+    for name in cells.NAMES:
+        if name != XOR2:
+            pins.counts(template.make(), name, tmp_path)
+    with pytest.raises(pins.PinError, match=f"{XOR2}.lef: can't be read"):
+        pins.counts(template.make(), XOR2, tmp_path)
+
+
+def test_a_lef_without_the_cells_macro_fails(tmp_path):
+    shutil.copy(ROOT / "lef" / "itasc_inv_1.lef", tmp_path / f"{XOR2}.lef")
+    with pytest.raises(pins.PinError, match=f"no MACRO {XOR2}"):
+        pins.counts(template.make(), XOR2, tmp_path)
+
+
 LEF = """MACRO cell
   SIZE 2.880 BY 3.330 ;
   PIN P
@@ -223,15 +272,30 @@ def test_the_pair_check_takes_only_neighbouring_columns_on_one_track(tmp_path, f
     assert bool(pins.pair_points(template.make(), macro, "P", "Q")) == routable
 
 
+# The point (1, 4) is at (0.72, 1.665) um. A router stacks an mcon and a via1 there, and the via1's met1
+# pad (0.26 um) is the larger, so met1 must keep 0.14 um from 0.59 to 0.85 in x and 1.535 to 1.795 in y.
 @pytest.mark.parametrize("obstruction, reached", [
-    ("0.000 1.180 2.880 1.410", True),     # met1 on track 3: its edge is exactly 0.14 um from the via pad
-    ("0.000 1.180 2.880 1.415", False),    # 5 nm more
-    ("0.000 1.920 2.880 2.150", True),     # exactly clear above
-    ("0.000 1.915 2.880 2.150", False),
+    ("0.000 1.165 2.880 1.395", True),     # below: 0.14 um from the via pad
+    ("0.000 1.170 2.880 1.400", False),    # 5 nm closer, though clear of the mcon's 0.23 um pad
+    ("0.000 1.935 2.880 2.165", True),     # above
+    ("0.000 1.930 2.880 2.160", False),
+    ("0.000 1.580 0.450 1.750", True),     # left, on the same track
+    ("0.000 1.580 0.455 1.750", False),
+    ("0.990 1.580 2.880 1.750", True),     # right
+    ("0.985 1.580 2.880 1.750", False),
 ])
 def test_an_access_point_next_to_an_obstruction(tmp_path, obstruction, reached):
     macro = lef_macro(tmp_path, COLUMN_1_TRACK_4, COLUMN_2_TRACK_4, obstruction)
     assert (pins.access(template.make(), macro, "P") == [(1, 4)]) == reached
+
+
+@pytest.mark.parametrize("name, value, pad", [
+    ("met1.enclose_mcon", "0.03", 260),    # via1's pad, 0.15 + 2 x 0.055, against the mcon's 0.23 um
+    ("met1.enclose_mcon", "0.06", 290),    # the mcon's pad, now the larger
+    ("via.met1_enclose", "0.08", 310),
+])
+def test_the_access_check_takes_the_larger_pad(rules_with, name, value, pad):
+    assert pins.via_pad(template.make(rules_with(name, value))) == pad
 
 
 def test_a_pin_off_every_access_point_has_none(tmp_path):
