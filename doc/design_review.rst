@@ -4,7 +4,8 @@ Design review
 The plan of the library went through one design review before any design work, and each of its findings
 (DR1 to DR11) has a row below. The plan was reviewed again after the first cells landed, and that round
 found DR12 to DR17. Another design review added cases read from the plan and the specification without
-simulation, and so far only its case 1 is in. Where the test or run that covers a
+simulation, and so far only its case 1 is in. A third round ran the five drawn central cells through
+decks, arrays and flows written outside the project, and found DR18 to DR26. Where the test or run that covers a
 row is not built yet, the row says so and names the ``plan:`` row of ``signoff/pending`` that stands for
 it.
 
@@ -63,12 +64,11 @@ First review
    * - DR5, verdict gate
      - A gate that failed only on SIGNOFF FAIL or SIGNOFF ERROR would pass a sign-off that was killed,
        absent or crashed.
-     - High
-     - The gate passes only on exit 0 with a last line of SIGNOFF PASS or SIGNOFF OPEN.
-     - Built. ``itasc/gate.py`` runs in ``make test``, and ``tests/test_gate.py`` covers it. Stand-ins
-       that are killed by SIGTERM or SIGKILL, are absent, time out, or print SIGNOFF PARTIAL, SIGNOFF
-       FAIL, a traceback, nothing, or SIGNOFF OPEN with a non-zero exit all fail. SIGNOFF OPEN and
-       SIGNOFF PASS with exit 0 pass.
+     - High, withdrawn in the third round
+     - No gate. Sign-off exits 1 on SIGNOFF FAIL and 2 on SIGNOFF ERROR, a whole run can't end PARTIAL,
+       and a kill or a missing command fails make as well, so a gate would only repeat the verdict.
+     - ``make signoff`` runs ``signoff run signoff/itasc.toml`` itself, and its exit status decides the
+       step. The gate that stood here before, ``itasc/gate.py`` with its tests, is removed.
    * - DR6, pending rows for parts not built
      - A pending row for a part that is not built (such as ``itasc:drc:itasc_dyn_*``) covers nothing that
        fails, and sign-off then fails the run.
@@ -230,3 +230,89 @@ C5 = 0, C6 is 1 and the cell sees B = B_N = 1. Both trees then conduct, S6 is in
 flows, and the 20 or so transistor-level moves need not include a case with C5 different from C6. The
 planted A/A_N swap changes the true pin, so it does not expose this fault. We rate the case high
 because the adder could pass every planned check with a miswired pair.
+
+Third review: the drawn central cells against outside runs
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18, no via1 on B and B_N
+     - In an OpenROAD chain of 58 central cells, the xor2's B and B_N took a via1 on their one access
+       point in 0 of 16 uses. The met1 jumper on track 3, 0.23 um wide, is 0.125 um from a via1's 0.26 um
+       met1 pad on track 4, where m1.2 needs 0.14 um, and every carry pair driving them came out 20 to 40%
+       longer than its half-perimeter.
+     - High
+     - ``itasc/pins.py`` keeps an access point only where the larger of the mcon's and the via1's met1
+       pads (0.26 um, via.1a and via.4a) clears the cell's met1 by m1.2. The placer draws every met1
+       jumper at least width (0.14 um) and widens it to the mcon's enclosure only at its mcons, which
+       gives B and B_N back their points. No cell grew.
+     - ``test_each_pin_and_pair_keeps_its_access_points`` in ``tests/test_placer.py`` reads every
+       committed LEF and holds each pin's and pair's count (given in ``doc/cells.rst``), and a missing
+       LEF fails there. ``test_an_access_point_next_to_an_obstruction`` puts met1 at m1.2 from the via
+       pad on each side, and 5 nm closer. ``test_the_access_check_takes_the_larger_pad`` takes the pad in
+       both orders, and ``test_a_met1_jumper_runs_at_least_width_and_widens_at_its_mcons`` checks the
+       drawn jumper. The routed block is to come (``plan:block:carry4``).
+   * - DR19, sizes chosen on schematics
+     - The extracted xor2 and ao21 flipped 35% and 29% slower at sf and 125 C than their schematics,
+       and at tt they were level in delay with a kit cell followed by an inverter, at about 2.6 times its
+       energy.
+     - High
+     - Sizing is judged on the extracted cell, over tree device, pull-ups and output inverters, for
+       delay, energy, flip and quiescent current.
+     - Not run yet (``plan:sizing:pullups``, with the benches under ``plan:bench:flip``,
+       ``plan:bench:quiescent`` and ``plan:bench:chain``).
+   * - DR20, pull-ups and output pfets sized together
+     - In the xor2 and the ao21 each pull-up shares a p-row chain with an output pfet, and the placer
+       gives a chain one width, so the sweep's best point stops the build.
+     - High
+     - Separate chains for the two, fingers from the CDL's ``m``, and lvt trees under lvtn.
+     - Not built yet (``plan:placer:sizing``).
+   * - DR21, the widened pull-up can't be drawn
+     - The extracted xor2 fails 600 ps at -40 C only with pull-ups of about 2 um (svt tree) or 2.4 um
+       (lvt), wider than a pfet finger, so a schematic-only patch stops the build.
+     - High
+     - The patch edits the schematic and the placement file, with the pull-ups as fingers.
+     - Not built yet (``plan:fault:xor2_wide_pullup``, after ``plan:placer:sizing``).
+   * - DR22, the kit's sf corner is not the tree's worst
+     - In the combined models the corner named sf runs fast nfets and slow pfets. Today's xor2 flips in
+       473 ps at fs against 346 ps at sf.
+     - High
+     - The locked specification adds ``fs_125C_1v62`` and a flip row at fs for each DCVS cell.
+     - The lock is copied, and sign-off's lock check passes. The rows ``itasc:spec:flip_*_fs`` are
+       pending until the flip bench exists (``plan:bench:flip``).
+   * - DR23, a sign flip in the n-well width check went unseen
+     - A draw of 10 mutants over the placer, pins, LEF, record and template code left two survivors: the
+       template's nwell.1 check had no case past its limit, and ``Device.name`` was never read.
+     - Medium
+     - A case on each side of the limit, and the dead field removed.
+     - ``test_a_well_one_grid_step_too_narrow_is_refused`` (nwell.1 at 1.465 um against a 1.46 um well)
+       and ``test_a_well_at_its_least_width_is_accepted`` in ``tests/test_template.py``. The placer's
+       ``Device`` no longer has a name.
+   * - DR24, CI time against its budget
+     - With the gate gone, nothing printed how close CI came to its 60 minutes.
+     - Medium
+     - ``.ci/run`` prints each step's time beside the architecture's budget.
+     - ``.ci/run`` prints set-up, build, pytest, sign-off and the whole run against their budgets on
+       every run. Characterisation and the route are measured when they are built (``plan:doc:budget``).
+   * - DR25, the lone cell's worst arc as the sizing target
+     - A projected adder of today's extracted cells took 1523 ps at tt. The sizing that cut the lone
+       xor2's worst arc by 15% moved it by 13 ps, while an lvt tree with 1.0 um output pfets and 0.64 um
+       pull-ups took it to 1202 ps.
+     - High
+     - The sweep chooses on the in-context delay of the chain bench and reports the lone arc beside it.
+     - Not built yet (``plan:bench:chain``, ``plan:sizing:pullups``).
+   * - DR26, the C-only netlist hides contact and wire resistance
+     - With wire resistance the xor2 took 322 against 267 ps at tt, and the ao21 278 against 244 ps,
+       most of it in the supply contacts and the tree's jumpered inner nodes.
+     - High
+     - The locked specification sets ``parasitics = "rc"``, and the tree's sources and jumper ends take
+       as many contacts as they hold.
+     - The lock is copied, and sign-off's pex passes on the five cells with resistance. The contacts
+       are not drawn yet (``plan:placer:sizing``).

@@ -183,3 +183,15 @@ def test_rail_too_wide_for_the_pin_tracks_is_refused(rules_with):
     except (rules.RuleError, LayoutError):
         return
     assert min(track_clearance(t)) >= t["met1.space"]
+
+
+# n-well width (nwell.1): the well spans 1.46 um, from its edge at 1.915 um to 3.375 um above VGND
+
+def test_a_well_at_its_least_width_is_accepted(rules_with):
+    t = template.make(rules_with("nwell.width", "1.46"))
+    assert t.nwell_top - t.nwell_y == t["nwell.width"] == 1460
+
+
+def test_a_well_one_grid_step_too_narrow_is_refused(rules_with):
+    with pytest.raises(rules.RuleError, match="nwell.1"):
+        template.make(rules_with("nwell.width", "1.465"))
