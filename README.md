@@ -40,7 +40,7 @@ SIGNOFF OPEN. `.ci/run` prints that list and each step's time beside its budget.
 | `itasc/template.py` | the row template computed from the rules: tracks, rails, well and implant edges, tap pitch |
 | `itasc/placer.py` | the placer, which draws every logic cell from its CDL and placement file |
 | `itasc/cells.py` | the list of cells, and the tap's own generator |
-| `itasc/pins.py` | pin access points and complementary pairs read from a cell's LEF |
+| `itasc/pins.py` | pin access points and complementary pairs read from a cell's LEF (`python -m itasc.pins` prints their counts) |
 | `itasc/lef.py`, `itasc/record.py`, `itasc/build.py` | LEF written from the drawn GDS and each cell's record, and the build |
 | `itasc/latchup.py` | OpenROAD's tap placement on our rows, and the worst latch-up distance in it |
 | `cells/` | CDL schematics, written apart from the layout, and each cell's `CELL.toml`: its record (LEF class, signal pins, complementary pairs) and, for a logic cell, its placement |
