@@ -83,13 +83,6 @@ def read_lef(path):
     return macros
 
 
-def via_pad(template):
-    """Side of the met1 pad under a stacked mcon and via1, the larger of the two enclosures."""
-    mcon = template["mcon.size"] + 2 * template["met1.enclose_mcon"]
-    via = template["via.size"] + 2 * template["via.met1_enclose"]
-    return max(mcon, via)
-
-
 def access(template, macro, pin):
     """The access points, as (column, track), that a pin's li1 covers and no met1 obstruction comes near.
 
@@ -99,7 +92,7 @@ def access(template, macro, pin):
     if pin not in macro.pins:
         raise PinError(f"{macro.name}: no PIN {pin}")
     shapes = [gdstk.Polygon(polygon) for polygon in macro.pins[pin].get("li1", [])]
-    reach = via_pad(template) // 2 + template["met1.space"]
+    reach = template.via_pad // 2 + template["met1.space"]
     blocked = [gdstk.Polygon(polygon) for polygon in macro.obstructions.get("met1", [])]
     points = []
     for i, x in enumerate(template.columns(macro.width)):

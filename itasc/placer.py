@@ -485,8 +485,10 @@ def check_nets(cell):
 
 
 def label_pins(cell, pins, groups):
-    """A pin shape over the li1 of each signal pin's net, labelled at an access point that no met1 covers."""
+    """A pin shape over the li1 of each signal pin's net, labelled at an access point whose via pad clears
+    the cell's met1, as itasc/pins.py reads access from the LEF."""
     t = cell.t
+    reach = t.via_pad // 2 + t["met1.space"]
     blocked = [box for layer, box, net, _ in cell.metal if layer == "met1" and net not in RAILS]
     order = sorted(PIN_TRACKS, key=lambda j: abs(j - 4))
     for pin in pins:
@@ -495,8 +497,8 @@ def label_pins(cell, pins, groups):
             raise PlacementError(f"{cell.name}: pin {pin} has no li1")
         points = [(x, t.track_y[j]) for j in order for x in t.columns(cell.drawing.width)
                   if any(s[0] <= x <= s[2] and s[1] <= t.track_y[j] <= s[3] for s in shapes)]
-        free = [p for p in points if not any(b[0] <= p[0] <= b[2] and b[1] - t["met1.space"] <= p[1] <= b[3] + t["met1.space"]
-                                             for b in blocked)]
+        free = [(x, y) for x, y in points if not any(b[0] < x + reach and x - reach < b[2] and b[1] < y + reach and y - reach < b[3]
+                                                     for b in blocked)]
         if not points:
             raise PlacementError(f"{cell.name}: pin {pin} covers no access point")
         x, y = (free or points)[0]

@@ -53,6 +53,7 @@ class Template:
     nwell_top: int
     nwell_overhang: int
     tap_distance: int        # D for OpenROAD's tapcell -distance
+    via_pad: int             # met1 pad of an mcon and a via1 stacked on an access point
 
     def __getitem__(self, name):
         return self.rules[name]
@@ -109,6 +110,9 @@ def make(rules=None):
     if tap_distance < site:
         raise rule_table.RuleError("rule latchup.distance (LU.2): no tap distance of a whole site fits")
 
+    # A router lands on a pin with an mcon and a via1 stacked, so the larger of their met1 pads must fit.
+    via_pad = max(rules["mcon.size"] + 2 * rules["met1.enclose_mcon"], rules["via.size"] + 2 * rules["via.met1_enclose"])
+
     track_y = tuple(nm(TRACK_Y0_UM) + j * nm(TRACK_PITCH_UM) for j in range(TRACKS))
     rail_edge = -(-rules["met1.rail_width"] // 2)
     wire_edge = track_y[min(PIN_TRACKS)] - rules["met1.width"] // 2
@@ -134,7 +138,7 @@ def make(rules=None):
         gate_bottom=gate_bottom, gate_top=gate_top,
         nwell_y=nwell_y, implant_y=nwell_y, band=band,
         ndiff_top=ndiff_top, pdiff_bottom=pdiff_bottom, ptap_bottom=ptap_bottom, ntap_top=ntap_top,
-        nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_distance=tap_distance,
+        nwell_top=nwell_top, nwell_overhang=nwell_overhang, tap_distance=tap_distance, via_pad=via_pad,
     )
 
 
@@ -148,7 +152,8 @@ def describe(template):
             ("n-well overhang at the sides", t.nwell_overhang), ("rail implant band, each side", t.band),
             ("lowest p-tap edge", t.ptap_bottom), ("highest n-tap edge", t.ntap_top),
             ("least drawn width", t.least_width), ("widest pfet finger", t.widest_pfet),
-            ("tap distance D (tapcell -distance)", t.tap_distance)]
+            ("tap distance D (tapcell -distance)", t.tap_distance),
+            ("met1 pad of a stacked mcon and via1", t.via_pad)]
     lines = [f"{name:34} {value / 1000:8.3f}" for name, value in rows]
     lines.append(f"{'met1 tracks':34} " + " ".join(f"{y / 1000:.3f}" for y in t.track_y))
     return "\n".join(lines)

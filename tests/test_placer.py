@@ -295,7 +295,7 @@ def test_an_access_point_next_to_an_obstruction(tmp_path, obstruction, reached):
     ("via.met1_enclose", "0.08", 310),
 ])
 def test_the_access_check_takes_the_larger_pad(rules_with, name, value, pad):
-    assert pins.via_pad(template.make(rules_with(name, value))) == pad
+    assert template.make(rules_with(name, value)).via_pad == pad
 
 
 def test_a_pin_off_every_access_point_has_none(tmp_path):
