@@ -33,8 +33,8 @@ First review
        ``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The ``itasc:spec:flip_*`` rows are
        pending. The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, comes from
        schematic sweeps at -40 C and 125 C (``benches/pullup_sweep.py``, figures in ``doc/cells.rst``),
-       whose measurement code ``itasc/flip.py`` has its tests in ``tests/test_flip.py`` and
-       ``tests/test_pullup_sweep.py``.
+       whose measurement code in ``itasc/flip.py`` and ``itasc/dcvs.py`` is tested in ``tests/test_flip.py``
+       and ``tests/test_dcvs.py``.
    * - DR2, s2d skew
      - An inverter chain in the s2d gives 43 to 65 ps of skew at tt and 62 to 91 ps at ss, against 30 ps.
        The early rail hands the next xor2 a pair with A = A_N = 1 for about 100 ps.

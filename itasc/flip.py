@@ -110,6 +110,20 @@ def crossing(time, values, level, what, start=None):
     raise FlipError(f"{what}: never reaches {level:g} V after {start:g} s")
 
 
+def last_crossing(time, values, level, what):
+    """The last time at which values cross level, linearly interpolated between time points; the values
+    must end on the other side of level from where they start."""
+    if (values[0] - level) * (values[-1] - level) >= 0:
+        raise FlipError(f"{what}: starts at {values[0]:.4g} V and ends at {values[-1]:.4g} V, so it does not "
+                        f"cross {level:g} V once for good")
+    for index in range(len(time) - 1, 0, -1):
+        t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
+        d0, d1 = v0 - level, v1 - level
+        if d0 * d1 < 0 or (d0 == 0 and d1 != 0):
+            return t0 + (t1 - t0) * d0 / (d0 - d1)
+    raise FlipError(f"{what}: never crosses {level:g} V")
+
+
 def value_at(time, values, t):
     """values linearly interpolated at time t, from time[0] to time[-1]."""
     for t0, t1, v0, v1 in zip(time, time[1:], values, values[1:]):

@@ -1,21 +1,146 @@
-"""ngspice runs for the benches: the kit's models, and one deck in a fresh folder."""
+"""ngspice runs for the benches: the kit's models, the cells' netlists, and one deck in a fresh folder."""
 
 import os
+import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 # Junctions for schematic benches, in um and um2, because the combined models set .option scale=1.0u.
 JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
+LEAST_WIDTH = 0.42           # um, the models have no bin below it
+
+DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s*$", re.IGNORECASE)
+
+# set on every bench run by sign-off
+SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Where a bench's decks get their models and cells, and where its runs go."""
+    corner: str              # for titles and messages
+    vdd: float               # V
+    temp: float              # C
+    header: tuple            # deck lines that load the models and set the temperature
+    netlists: tuple          # files that hold the cells' subcircuits
+    folder: Path
+
+    @property
+    def lines(self):
+        return [*self.header, *(f".include {path}" for path in self.netlists)]
+
+
+def from_signoff(environ=os.environ):
+    """The setup that sign-off gives a command bench in its environment."""
+    if missing := [name for name in SIGNOFF if not environ.get(name)]:
+        raise SpiceError(f"sign-off did not set {', '.join(missing)}")
+    try:
+        vdd, temp = float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD {environ['SIGNOFF_VDD']!r} or SIGNOFF_TEMP {environ['SIGNOFF_TEMP']!r} "
+                         f"is not a number") from None
+    header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SpiceError(f"sign-off's {path} is missing")
+    return Setup(environ["SIGNOFF_CORNER"], vdd, temp, (f".include {header}",), (netlist,),
+                 Path(environ["SIGNOFF_DIR"]))
+
+
+def own(process, vdd, temp, netlists, folder):
+    """A setup of our own at any process of the kit, as sign-off's header writes it: the combined models'
+    section for the process, the temperature and vdd as a parameter."""
+    if process not in PROCESSES:
+        raise SpiceError(f"no process {process!r} in the combined models, only {', '.join(PROCESSES)}")
+    if not MODELS.is_file():
+        raise SpiceError(f"the kit's models {MODELS} are missing")
+    netlists = tuple(Path(path).resolve() for path in netlists)
+    for path in netlists:
+        if not path.is_file():
+            raise SpiceError(f"no netlist {path}")
+    corner = f"{process}_{temp:g}C_{vdd:g}V"
+    return Setup(corner, vdd, temp, (f".lib {MODELS} {process}", f".temp {temp:g}", f".param vdd={vdd:g}"),
+                 netlists, Path(folder))
+
+
+def ports(path, cell):
+    """The pins of cell's subcircuit in path, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"can't read {path} ({error.strerror})") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return tuple(fields[2:])
+    raise SpiceError(f"{path} has no subcircuit {cell}")
+
+
+def cell_ports(setup, cell):
+    """The pins of cell's subcircuit from the first of the setup's netlists that holds it."""
+    for path in setup.netlists:
+        try:
+            return ports(path, cell)
+        except SpiceError:
+            continue
+    raise SpiceError(f"no subcircuit {cell} in {', '.join(map(str, setup.netlists)) or 'no netlist'}")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple             # drain, gate, source, bulk
+    model: str
+    length: str
+    width: float             # um
+
+    @property
+    def kind(self):
+        return "pfet" if "pfet" in self.model.lower() else "nfet"
+
+
+@dataclass(frozen=True)
+class Schematic:
+    cell: str
+    ports: tuple
+    devices: dict            # {name: Device}, in the CDL's order
+
+
+def read_schematic(path, cell):
+    """A cell's CDL: its pins and its M devices."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpiceError(f"can't read {path} ({error.strerror})") from None
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}[ \t]([^\n]*)$(.*?)^\.ends", text)
+    if not body:
+        raise SpiceError(f"{path}: no .SUBCKT {cell}")
+    devices = {}
+    for line in body[2].splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        match = DEVICE.match(stripped)
+        if not match:
+            raise SpiceError(f"{path}: not a device line the benches read: {stripped}")
+        name, d, g, s, b, model, width, length = match.groups()
+        if name in devices:
+            raise SpiceError(f"{path}: {name} is given twice")
+        devices[name] = Device(name, (d, g, s, b), model, length, float(width))
+    return Schematic(cell, tuple(body[1].split()), devices)
 
 
 def device(name, nodes, model, width, length):
@@ -23,6 +148,29 @@ def device(name, nodes, model, width, length):
     area, perimeter = width * JUNCTION, 2 * (width + JUNCTION)
     return (f"X{name} {' '.join(nodes)} {model} W={width:g} L={length} "
             f"AD={area:.6g} AS={area:.6g} PD={perimeter:.6g} PS={perimeter:.6g}")
+
+
+def subckt(schematic, widths=None, name=None):
+    """The schematic as an ngspice subcircuit (named name, default the cell's): each device an X instance
+    of the kit's subcircuit, widths in um overridden from {device: W}, with junctions."""
+    widths = widths or {}
+    if missing := sorted(set(widths) - set(schematic.devices)):
+        raise SpiceError(f"{schematic.cell}: no device {', '.join(missing)}")
+    name = name or schematic.cell
+    lines = [f".SUBCKT {name} {' '.join(schematic.ports)}"]
+    for each in schematic.devices.values():
+        width = float(widths.get(each.name, each.width))
+        if width < LEAST_WIDTH:
+            raise SpiceError(f"{each.name}: W = {width:g} um is below the models' least width {LEAST_WIDTH} um")
+        lines.append(device(each.name, each.nodes, each.model, width, each.length))
+    lines.append(f".ENDS {name}")
+    return "\n".join(lines)
+
+
+def control(*commands):
+    """A control block that runs on one thread and writes tables with one time column and a header."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            *commands, ".endc"]
 
 
 def run(folder, deck):

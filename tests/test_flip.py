@@ -2,6 +2,7 @@ import pytest
 
 from itasc import flip
 from itasc.flip import FlipError, NeverSettles, Transition
+from waves import at, write_table
 
 VDD = 1.8
 BAND = flip.BAND * VDD
@@ -10,21 +11,7 @@ RISES = Transition("A rises, B = 0", ("v(a)", "v(an)"), (("v(x)", VDD), ("v(xn)"
 
 
 def write(tmp_path, rows, name="table.txt", names=NAMES):
-    """A wrdata table (wr_singlescale, wr_vecnames) of the given rows."""
-    path = tmp_path / name
-    lines = [" ".join(f"{name:<20}" for name in names)]
-    lines += [" ".join(f"{value: .12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def at(points, t):
-    """The piecewise-linear waveform through {time: value} points at time t."""
-    times = sorted(points)
-    for t0, t1 in zip(times, times[1:]):
-        if t0 <= t <= t1:
-            return points[t0] + (points[t1] - points[t0]) * (t - t0) / (t1 - t0)
-    raise ValueError(t)
+    return write_table(tmp_path / name, names, rows)
 
 
 def rows(x_end=VDD, xn_end=0.0, x_delay=0.0):
