@@ -32,26 +32,29 @@ signoff: views
 	signoff run signoff/itasc.toml
 
 # figures of doc/margin.rst, run on demand: sign-off runs flip, quiescent and skew itself, but not chain,
-# which has no row, nor quiescent current at ff, which is not one of its corners
+# which has no row, nor quiescent current at ff, which is not one of its corners. signoff sim exits
+# non-zero while the xor3 and maj3 rows have no figure, so each output is checked for its own figures.
 MARGIN := build/margin
 DCVS := itasc_dcvs_xor2_1 itasc_dcvs_ao21_1
+SIM = signoff sim signoff/itasc.toml $(1) --corner $(2) $(3) > $(MARGIN)/$(1)_$(2)$(4).txt; \
+	grep -q '$(5)=' $(MARGIN)/$(1)_$(2)$(4).txt || { echo "no $(5) in $(MARGIN)/$(1)_$(2)$(4).txt"; exit 1; }
 margin: views
 	rm -rf $(MARGIN) && mkdir -p $(MARGIN)
 	for corner in sf_125C_1v62 fs_125C_1v62; do \
-	  signoff sim signoff/itasc.toml flip --corner $$corner > $(MARGIN)/flip_$$corner.txt || exit 1; \
-	  signoff sim signoff/itasc.toml quiescent --corner $$corner > $(MARGIN)/quiescent_$$corner.txt || exit 1; \
+	  $(call SIM,flip,$${corner},,,dcvs_ao21_1_ps); \
+	  $(call SIM,quiescent,$${corner},,,dcvs_ao21_1_na); \
 	done
 	for corner in tt_025C_1v80 ss_100C_1v60; do \
-	  signoff sim signoff/itasc.toml skew --corner $$corner > $(MARGIN)/skew_$$corner.txt || exit 1; \
-	  signoff sim signoff/itasc.toml skew --corner $$corner --schematic > $(MARGIN)/skew_schematic_$$corner.txt || exit 1; \
-	  signoff sim signoff/itasc.toml chain --corner $$corner > $(MARGIN)/chain_$$corner.txt || exit 1; \
+	  $(call SIM,skew,$${corner},,,s2d_1_ps); \
+	  $(call SIM,skew,$${corner},--schematic,_schematic,s2d_1_ps); \
+	  $(call SIM,chain,$${corner},,,dcvs_ao21_1_after_mirrored_ps); \
 	done
 	signoff extract signoff/itasc.toml $(DCVS) --to $(MARGIN)/netlists --out $(MARGIN)/extract
 	for temp in -40 125; do \
 	  $(PY) -m itasc.margin quiescent $(DCVS) --process ff --vdd 1.62 --temp $$temp \
 	    --netlists $(MARGIN)/netlists --folder $(MARGIN)/ff_$$temp > $(MARGIN)/quiescent_ff_$$temp.txt || exit 1; \
 	done
-	head -n 50 $(MARGIN)/*.txt
+	grep -h "=" $(MARGIN)/*.txt | grep -v "^row "
 
 clean:
 	rm -rf build

@@ -257,8 +257,9 @@ later, because the first stage is weaker than the pass gate it is matched with. 
 only make X_N earlier (35.3 ps with a 0.55 um nfet), and the first stage can't grow without the output
 inverters leaving the band round e. The same run measured the chosen sizes again at a time step of 0.25 ps
 with ngspice's own meas statements, and no delay, skew or slew moved by more than 0.04 ps. The leakage at
-tt is 273 pA with A low and 282 pA with A high. These are schematic figures, and the skew row is judged on
-the extracted cell by the skew bench, which is not written yet.
+tt is 273 pA with A low and 282 pA with A high. These are schematic figures. The skew row is judged on
+the extracted cell by the skew bench, which gives 30.78 ps at tt and 48.28 ps at ss, both on a falling A
+(``doc/margin.rst``), so the stretch row is missed there.
 
 itasc_dcvs_xor2_1
 -----------------
@@ -379,8 +380,10 @@ schematic sweep of the xor2 at sf and 1.62 V, with 5 fF on each output, junction
 (AD = AS = 0.3 W, PD = PS = 2 (W + 0.3)) and mirrored input ramps of 50 ps. The flip runs from the
 switching pair's crossing until both outputs are within 10% of their rails, worst over the eight
 transitions. The figures come from ``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_xor2_1 --cross-check``,
-run on 2026-12-19 with ngspice 45 and the kit's combined models, with the pfets of family a at the
-pull-up width and those of family b at 1.0 um.
+run on 2026-12-20 with ngspice 45 and the kit's combined models, with the pfets of family a at the
+pull-up width and those of family b at 1.0 um. That run starts each transient from the operating point
+and holds the inputs 0.1 ns, at a largest step of 2 ps, as the margin benches do. The first run, on
+2026-12-19, held them 2 ns at 1 ps, and no figure of the table moved by more than 0.1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -399,8 +402,8 @@ pull-up width and those of family b at 1.0 um.
    * - 0.5
      - 345.9
      - 290.2
-     - 302.6
-     - 286.8
+     - 302.7
+     - 286.9
    * - 0.6
      - 295.0
      - 262.1
@@ -409,21 +412,21 @@ pull-up width and those of family b at 1.0 um.
    * - 0.7
      - 261.8
      - 249.7
-     - 249.3
-     - 262.5
+     - 249.4
+     - 262.6
    * - 0.84
-     - 236.6
+     - 236.7
      - 255.2
-     - 234.6
+     - 234.7
      - 261.7
    * - 1.0
-     - 227.6
+     - 227.7
      - 270.1
-     - 227.6
+     - 227.7
      - 270.1
    * - 1.2
      - 231.9
-     - 305.4
+     - 305.5
      - 235.5
      - 297.9
    * - 1.5
@@ -433,19 +436,21 @@ pull-up width and those of family b at 1.0 um.
      - 407.6
    * - 2.0
      - 379.2
-     - 1124.6
+     - 1124.7
      - 395.0
      - 1082.2
 
 At 0.84 um the worst of the two temperatures is least, 255.2 ps at 125 C, so the pull-ups and output
-pfets are 0.84 um. B switching is always the slower case there (192.3 ps with A switching). Wider pull-ups help at -40 C and fight the tree at 125 C, and at
-2.0 um the flip passes the 600 ps limit. The supply current at the operating point is 9.2 nA at 125 C
-and 12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um figure again at a
-time step of 0.25 ps with ngspice's own meas statements and got 255.18 ps, as ``itasc/flip.py`` did.
+pfets are 0.84 um. B switching is always the slower case there (192.3 ps with A switching). Wider
+pull-ups help at -40 C and fight the tree at 125 C, and at 2.0 um the flip passes the 600 ps limit. The supply current at the operating point is 9.2 nA at 125 C
+and 12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um point again in a
+second transient at a step of 0.5 ps with ngspice's own meas statements and got 255.17 ps against
+255.21 ps from ``itasc/flip.py``.
 
 These are schematic figures. The review's runs gave 397 ps at 0.42 um and -40 C and 938 ps at 2.0 um,
-against 409.7 ps and 1124.6 ps here, and we have not looked into the gap. The flip and quiescent rows of
-the specification are judged on the extracted cell, where the sweep is to be repeated.
+against 409.7 ps and 1124.7 ps here, and we have not looked into the gap. The flip and quiescent rows of
+the specification are judged on the extracted cell (``doc/margin.rst``), where the sweep is to be
+repeated.
 
 itasc_dcvs_ao21_1
 -----------------
@@ -550,7 +555,7 @@ Pull-up sweep
 ~~~~~~~~~~~~~
 
 The ao21's pull-ups were swept as the xor2's, with
-``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-19.
+``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-20.
 Of its 24 transitions, 10 flip the outputs and give the figures below, the worst of each. In the other 14
 the outputs hold, and at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um and
 125 C).
@@ -567,7 +572,7 @@ the outputs hold, and at no width did a glitch leave the 10% band (the largest, 
    * - 0.42
      - 407.0
      - 327.5
-     - 324.1
+     - 324.2
      - 294.4
    * - 0.5
      - 343.2
@@ -577,17 +582,17 @@ the outputs hold, and at no width did a glitch leave the 10% band (the largest, 
    * - 0.6
      - 292.3
      - 258.2
-     - 255.7
+     - 255.8
      - 256.2
    * - 0.7
      - 259.2
-     - 243.4
-     - 236.5
+     - 243.5
+     - 236.6
      - 249.8
    * - 0.84
      - 234.0
      - 243.7
-     - 223.0
+     - 223.1
      - 250.2
    * - 1.0
      - 220.0
@@ -595,24 +600,24 @@ the outputs hold, and at no width did a glitch leave the 10% band (the largest, 
      - 220.0
      - 259.6
    * - 1.2
-     - 222.5
+     - 222.6
      - 295.6
      - 233.0
      - 288.1
    * - 1.5
-     - 246.2
+     - 246.3
      - 415.7
-     - 266.2
+     - 266.1
      - 416.3
    * - 2.0
-     - 478.7
-     - 1153.4
-     - 601.3
+     - 478.8
+     - 1153.5
+     - 601.4
      - 1121.2
 
 At 0.84 um the worst of the two temperatures is least, 243.7 ps at 125 C, with C rising while G = 0 and
 P = 1, where n1 falls through the series pair MN1 and MN2. So the ao21 takes the xor2's 0.84 um. The
 supply current at the operating point is 8.9 to 9.1 nA at 125 C and 7 to 11 pA at -40 C over the eight
-input states. The same run measured the worst figure again at a 0.25 ps step with meas statements and got
-243.71 ps, as ``itasc/flip.py`` did. As for the xor2, these are schematic figures, and the flip and
-quiescent rows are judged on the extracted cell.
+input states. The same run measured the worst figure again in a second transient at a 0.5 ps step with
+meas statements and got 243.71 ps against 243.73 ps from ``itasc/flip.py``. As for the xor2, these are
+schematic figures, and the flip and quiescent rows are judged on the extracted cell (``doc/margin.rst``).

@@ -29,9 +29,13 @@ First review
      - Each cell's pull-ups are sized from its own sweep at -40 C and 125 C on the extracted netlist. The
        binding flip limit is 600 ps, and 400 ps is a stretch row. A planted fault widens the xor2 pull-ups
        until the cell fails at both temperatures.
-     - The flip bench on the four DCVS cells, and the planted fault. Not built yet (``plan:bench:flip``,
-       ``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The ``itasc:spec:flip_*`` rows are
-       pending. The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, comes from
+     - The ``flip`` bench (``python3 -m itasc.margin flip``) runs in every ``signoff run`` on the
+       extracted xor2 and ao21, and ``flip_xor2`` and ``flip_ao21`` pass at both temperatures (388.44 and
+       342.11 ps at 125 C, figures in ``doc/margin.rst``). Its tests are in ``tests/test_margin.py``,
+       ``tests/test_dcvs.py`` and ``tests/test_flip.py``, and ``tests/test_flip_crosscheck.py`` compares its
+       xor2 figure with meas at a quarter of the step. The xor3 and maj3 rows wait for their cells
+       (``itasc:spec:flip_xor3``, ``itasc:spec:flip_maj3``), and the sweep on the extracted cells and the
+       fault are not built yet (``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, comes from
        schematic sweeps at -40 C and 125 C (``benches/pullup_sweep.py``, figures in ``doc/cells.rst``),
        whose measurement code in ``itasc/flip.py`` and ``itasc/dcvs.py`` is tested in ``tests/test_flip.py``
        and ``tests/test_dcvs.py``.
@@ -42,9 +46,12 @@ First review
      - Matched paths to both rails of the s2d. The skew is reported, and a stretch row holds it to 30 ps.
      - The s2d's second path is an always-on transmission gate in place of the first inverter. On its
        schematic the worst skew is 26.4 ps, at ss on a falling A, from
-       ``benches/s2d_skew_sweep.py --cross-check`` (figures in ``doc/cells.rst``, tests in
-       ``tests/test_s2d_skew.py``). The skew bench on the extracted cell and the chain bench are not built
-       yet (``plan:bench:skew``, ``plan:bench:chain``, ``plan:spec:skew_s2d``).
+       ``benches/s2d_skew_sweep.py --cross-check`` (figures in ``doc/cells.rst``). The ``skew`` bench runs
+       in every ``signoff run``, and on the extracted cell the skew is 30.78 ps at tt and 48.28 ps at ss,
+       so the stretch row is missed and listed (``own:spec:skew_s2d``) until the s2d is sized on its
+       extracted netlist (``plan:sizing:pullups``). Tests are in ``tests/test_skew.py`` and
+       ``tests/test_skew_bench.py``. The ``chain`` bench drives each DCVS cell from the s2d
+       (``tests/test_chain.py``, figures in ``doc/margin.rst``).
    * - DR3, logic check of the block within the CI budget
      - Sampling the 17 inputs of the block over 300 moves of about 6.5 s takes 33 min a corner, which is
        past the tool's limit of 30 min.
@@ -89,13 +96,19 @@ First review
      - Medium
      - The block's worst delay comes from the extracted run, with static timing beside it. The datasheets
        give the chain delay.
-     - Not built yet (``plan:bench:chain``, ``plan:study:static_timing``, ``plan:view:datasheets``).
+     - The ``chain`` bench (``python3 -m itasc.margin chain``, run by ``make margin`` under ``signoff sim``
+       because sign-off leaves out a bench with no row) drives each DCVS cell from an extracted xor2, from
+       the s2d and from a mirrored ramp pair, into a cell of its own kind. Its figures are in
+       ``doc/margin.rst`` and its tests in ``tests/test_chain.py``. Static timing and the datasheets are not
+       built yet (``plan:study:static_timing``, ``plan:view:datasheets``).
    * - DR9, time of the quiescent reading
      - At sf and 125 C the xor3 drew 123 nA 2.5 ns after a flip and 5 nA at DC, because its stack nodes
        settle through leakage over about 100 ns.
      - Medium
      - Quiescent current is the DC operating point in each legal state.
-     - Not built yet (``plan:bench:quiescent``). The ``itasc:spec:quiescent_*`` rows are pending.
+     - The ``quiescent`` bench runs in every ``signoff run`` at the operating point of each legal state,
+       and ``quiescent_xor2`` and ``quiescent_ao21`` pass (9.173 and 9.084 nA at sf and 125 C). Tests are
+       in ``tests/test_margin.py``. The xor3 and maj3 rows wait for their cells.
    * - DR10, pair pins on adjacent tracks
      - Pair pins at one x on adjacent met1 tracks cannot both reach met2. The tracks are 0.37 um apart
        and the met1 pad of via1 is 0.26 um tall, which leaves 0.11 um where met1 needs 0.14 um.
@@ -266,8 +279,9 @@ Third review: the drawn central cells against outside runs
      - High
      - Sizing is judged on the extracted cell, over tree device, pull-ups and output inverters, for
        delay, energy, flip and quiescent current.
-     - Not run yet (``plan:sizing:pullups``, with the benches under ``plan:bench:flip``,
-       ``plan:bench:quiescent`` and ``plan:bench:chain``).
+     - Not run yet (``plan:sizing:pullups``). The benches it will use, ``flip``, ``quiescent``, ``skew``
+       and ``chain`` in ``itasc/margin.py``, are built, and their figures for today's sizes are in
+       ``doc/margin.rst``.
    * - DR20, pull-ups and output pfets sized together
      - In the xor2 and the ao21 each pull-up shares a p-row chain with an output pfet, and the placer
        gives a chain one width, so the sweep's best point stops the build.
@@ -285,8 +299,9 @@ Third review: the drawn central cells against outside runs
        473 ps at fs against 346 ps at sf.
      - High
      - The locked specification adds ``fs_125C_1v62`` and a flip row at fs for each DCVS cell.
-     - The lock is copied, and sign-off's lock check passes. The rows ``itasc:spec:flip_*_fs`` are
-       pending until the flip bench exists (``plan:bench:flip``).
+     - The lock is copied, and the ``flip`` bench runs at ``fs_125C_1v62`` as well. ``flip_xor2_fs`` and
+       ``flip_ao21_fs`` pass, with 505.71 and 438.80 ps at 125 C against 388.44 and 342.11 ps at sf
+       (``doc/margin.rst``). The xor3 and maj3 rows wait for their cells.
    * - DR23, a sign flip in the n-well width check went unseen
      - A draw of 10 mutants over the placer, pins, LEF, record and template code left two survivors: the
        template's nwell.1 check had no case past its limit, and ``Device.name`` was never read.
@@ -307,7 +322,8 @@ Third review: the drawn central cells against outside runs
        pull-ups took it to 1202 ps.
      - High
      - The sweep chooses on the in-context delay of the chain bench and reports the lone arc beside it.
-     - Not built yet (``plan:bench:chain``, ``plan:sizing:pullups``).
+     - The ``chain`` bench is built (``doc/margin.rst``). The sweep that chooses on it is not run yet
+       (``plan:sizing:pullups``).
    * - DR26, the C-only netlist hides contact and wire resistance
      - With wire resistance the xor2 took 322 against 267 ps at tt, and the ao21 278 against 244 ps,
        most of it in the supply contacts and the tree's jumpered inner nodes.

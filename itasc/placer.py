@@ -1,9 +1,9 @@
 """The placer: draws a logic cell from its CDL and the [place] tables of its placement file."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spice
 from .layout import Drawing, LayoutError, centred, contacts, frame, li1_rail_edges
 from .record import read_toml
 from .template import PIN_TRACKS, TRACKS, half
@@ -36,26 +36,10 @@ class Device:
 def read_devices(path, cell):
     """The MOS devices of .SUBCKT cell in a CDL file, by instance name."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise PlacementError(f"{path}: the schematic can't be read ({error.strerror})") from None
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", text)
-    if not body:
-        raise PlacementError(f"{path}: no .SUBCKT {cell}")
-    devices = {}
-    for line in body[0].splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "Mm":
-            continue
-        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-        if len(words) < 6 or "w" not in sizes:
-            raise PlacementError(f"{path}: {words[0]} is not a device line with W")
-        try:
-            width = round(float(sizes["w"]) * 1000)
-        except ValueError:
-            raise PlacementError(f"{path}: {words[0]} has no readable W") from None
-        devices[words[0]] = Device(words[1], words[2], words[3], width)
-    return devices
+        schematic = spice.read_schematic(path, cell)
+    except spice.SpiceError as error:
+        raise PlacementError(str(error)) from None
+    return {name: Device(*each.nodes[:3], round(each.width * 1000)) for name, each in schematic.devices.items()}
 
 
 def read_place(path):

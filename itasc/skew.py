@@ -4,14 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from itasc import flip, spice
+from itasc.dcvs import HOLD, LOAD, RAMP, STEP
 
 PINS = ("A", "VGND", "VNB", "VPB", "VPWR", "X", "X_N")
-
-HOLD = 0.1e-9                # s, A at its first state, from the operating point
-RAMP = 50e-12                # s, 0 to 100% of the ramp on A
-AFTER = 0.5e-9               # s, run after the ramp starts
-STEP = 2e-12                 # s, largest time step
-LOAD = "5f"                  # on each output
+AFTER = 0.5e-9               # s, run after the ramp starts; the s2d settles well within it
 
 
 class SkewError(RuntimeError):

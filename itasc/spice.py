@@ -16,8 +16,6 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 JUNCTION = 0.3               # um, diffusion length beside the gate, for AD, AS, PD and PS
 LEAST_WIDTH = 0.42           # um, the models have no bin below it
 
-DEVICE = re.compile(r"^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s*$", re.IGNORECASE)
-
 # set on every bench run by sign-off
 SIGNOFF = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
@@ -74,14 +72,16 @@ def own(process, vdd, temp, netlists, folder):
                  netlists, Path(folder))
 
 
+def read(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: can't be read ({error.strerror})") from None
+
+
 def ports(path, cell):
     """The pins of cell's subcircuit in path, in order."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpiceError(f"can't read {path} ({error.strerror})") from None
-    for line in text.splitlines():
+    for line in read(path).splitlines():
         fields = line.split()
         if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
             return tuple(fields[2:])
@@ -119,27 +119,25 @@ class Schematic:
 
 
 def read_schematic(path, cell):
-    """A cell's CDL: its pins and its M devices."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SpiceError(f"can't read {path} ({error.strerror})") from None
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}[ \t]([^\n]*)$(.*?)^\.ends", text)
+    """A cell's CDL: its pins and its M devices, each with W and L."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}[ \t]([^\n]*)$(.*?)^\.ends", read(path))
     if not body:
         raise SpiceError(f"{path}: no .SUBCKT {cell}")
     devices = {}
     for line in body[2].splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
             continue
-        match = DEVICE.match(stripped)
-        if not match:
-            raise SpiceError(f"{path}: not a device line the benches read: {stripped}")
-        name, d, g, s, b, model, width, length = match.groups()
-        if name in devices:
-            raise SpiceError(f"{path}: {name} is given twice")
-        devices[name] = Device(name, (d, g, s, b), model, length, float(width))
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if words[0][0] not in "Mm" or len(words) < 6 or not {"w", "l"} <= set(sizes):
+            raise SpiceError(f"{path}: {words[0]} is not a device line with W and L")
+        try:
+            width = float(sizes["w"])
+        except ValueError:
+            raise SpiceError(f"{path}: {words[0]} has no readable W") from None
+        if words[0] in devices:
+            raise SpiceError(f"{path}: {words[0]} is given twice")
+        devices[words[0]] = Device(words[0], tuple(words[1:5]), words[5], sizes["l"], width)
     return Schematic(cell, tuple(body[1].split()), devices)
 
 

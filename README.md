@@ -19,6 +19,12 @@ well and implant edges, implant bands, met1 tracks and the tap distance D for Op
 -distance`). `make lef` copies the LEF just built over the committed files in `lef/`, which sign-off
 compares with a fresh build.
 
+Sign-off runs the margin benches (`flip`, `quiescent` and `skew`) on the extracted cells as command benches
+of `python3 -m itasc.margin`. `make margin` runs them again at each corner with `signoff sim`, together with
+the `chain` bench, which has no row and so is left out of `signoff run`, and the quiescent current at ff.
+It takes about ten minutes and writes its output under `build/margin/`, from which `doc/margin.rst` takes
+its figures.
+
 ## Tools
 
 The build needs Python 3.11 or newer with `venv`, and the packages in `requirements.txt` (gdstk, numpy,
@@ -47,5 +53,7 @@ SIGNOFF OPEN. `.ci/run` prints that list and each step's time beside its budget.
 | `lef/` | generated LEF, committed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
-| `benches/` | studies run on demand outside CI: the pull-up sweeps of the DCVS cells and the s2d's skew sweep, with `itasc/flip.py` measuring |
+| `itasc/margin.py` | the margin benches for sign-off: flip and quiescent current of the DCVS cells (`itasc/dcvs.py`), the s2d's skew (`itasc/skew.py`) and the in-context chain (`itasc/chain.py`) |
+| `itasc/flip.py`, `itasc/spice.py` | crossings, settling and worst-of read from ngspice's tables, and the decks' models, netlists and runs |
+| `benches/` | schematic studies run on demand outside CI: the pull-up sweeps of the DCVS cells and the s2d's skew sweep, on the same measuring code |
 | `tests/` | pytest, with planted faults for sign-off in `tests/faults/` |
