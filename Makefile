@@ -37,7 +37,8 @@ signoff: views
 MARGIN := build/margin
 DCVS := itasc_dcvs_xor2_1 itasc_dcvs_ao21_1
 SIM = signoff sim signoff/itasc.toml $(1) --corner $(2) $(3) > $(MARGIN)/$(1)_$(2)$(4).txt; \
-	grep -q '$(5)=' $(MARGIN)/$(1)_$(2)$(4).txt || { echo "no $(5) in $(MARGIN)/$(1)_$(2)$(4).txt"; exit 1; }
+	grep -q '$(5)=' $(MARGIN)/$(1)_$(2)$(4).txt || { echo "no $(5) in $(MARGIN)/$(1)_$(2)$(4).txt"; exit 1; }; \
+	cat build/signoff/itasc.sim.$(1)/spec/$(1)/*/command.log >> $(MARGIN)/$(1)_$(2)$(4).txt
 margin: views
 	rm -rf $(MARGIN) && mkdir -p $(MARGIN)
 	for corner in sf_125C_1v62 fs_125C_1v62; do \
