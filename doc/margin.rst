@@ -32,7 +32,7 @@ commits have not changed.
      - ``make signoff`` (``signoff run signoff/itasc.toml``) on the tree of commit ``23ad02f``
      - flip at sf and fs, quiescent current at sf, the s2d's skew on the extracted cell
    * - M1
-     - ``make margin`` on the tree of commit ``dafab16``
+     - ``make margin`` with the code of commit ``2dbf1bf``
      - all of S1 again (equal to the last digit), quiescent current at fs and ff, the s2d's skew on its
        schematic, the chain at tt and ss
 
