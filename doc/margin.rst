@@ -287,7 +287,9 @@ with meas statements beside the bench's own reading, and no delay or skew moved 
 Time
 ----
 
-The three benches that sign-off runs add about 30 s to ``signoff run`` on this machine (the spec check
-took 48 s in run S1, where it had taken under a second before, as the other checks run beside it). The
-flip bench is the bulk, at about 20 s a corner for both cells. ``make margin`` took 5 min 6 s on this
-machine, most of it in the chain bench.
+In a CI run of ``.ci/run`` on a clean clone of commit ``935c9f3``, pinned to two cores on 2026-12-20,
+sign-off took 69 s, of which the spec check took 60 s, against 28 s for the whole of sign-off in the
+same kind of run on commit ``aac7beb``, before the benches. The flip bench is the bulk, at about 20 s of
+one core for each corner and temperature. ``tests/test_flip_crosscheck.py`` adds about 35 s to pytest
+(57 s against 20 s). ``make margin`` took 5 min 6 s on all eight cores of this machine, most of it in
+the chain bench.
