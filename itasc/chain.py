@@ -5,13 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itasc import dcvs, flip, spice
+from itasc import dcvs, flip, skew, spice
 
 XOR2 = "itasc_dcvs_xor2_1"
 S2D = "itasc_s2d_1"
 MIRRORED = "mirrored"
 DRIVERS = (XOR2, S2D, MIRRORED)
-S2D_PINS = {"A", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"}
 
 # the next cell of the chain: its input pair that the cell drives, and its other inputs' levels
 NEXT = {
@@ -183,9 +182,7 @@ def chain_bench(setup, names, out=print, jobs=None):
     ports = {}
     for name in cells:
         ports[name] = dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist")
-    ports[S2D] = spice.cell_ports(setup, S2D)
-    if set(ports[S2D]) != S2D_PINS:
-        raise ChainError(f"netlist: {S2D} has pins {' '.join(ports[S2D])}, not {' '.join(sorted(S2D_PINS))}")
+    ports[S2D] = skew.check_ports(spice.cell_ports(setup, S2D), S2D)
     if XOR2 not in ports:
         ports[XOR2] = dcvs.check_ports(spice.cell_ports(setup, XOR2), XOR2, "netlist")
 
@@ -215,7 +212,7 @@ def chain_bench(setup, names, out=print, jobs=None):
             found = worst(timings)
             results[(name, driver)] = found
             out(f"note: {figure}: slowest {found.delay[0]}, largest skew out {found.skew_out[0]}, "
-                f"largest skew in {found.skew_in[1] * 1e12:.2f} ps")
-            out(f"{figure}_ps = {found.delay[1] * 1e12:.2f}")
-            out(f"{figure}_skew_ps = {found.skew_out[1] * 1e12:.2f}")
+                f"largest skew in {flip.ps(found.skew_in[1])} ps")
+            out(f"{figure}_ps = {flip.ps(found.delay[1])}")
+            out(f"{figure}_skew_ps = {flip.ps(found.skew_out[1])}")
     return results

@@ -7,6 +7,11 @@ from pathlib import Path
 BAND = 0.1                   # each side of a rail, as a fraction of VDD
 
 
+def ps(seconds):
+    """A time as the benches print it, in ps."""
+    return f"{seconds * 1e12:.2f}"
+
+
 class FlipError(RuntimeError):
     pass
 

@@ -17,10 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "signoff" / "itasc" / "netlists"
 
 
-def ps(seconds):
-    return f"{seconds * 1e12:.2f}"
-
-
 def flip_copies(setup, names):
     """A copy of each named DCVS cell for each of its transitions that flip X."""
     return dcvs.copies((name, dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist"), case)
@@ -44,7 +40,7 @@ def flip_bench(setup, names, out=print, check_step=None):
             continue
         worst, figure = result.worst
         out(f"note: {short} worst flip in {worst}")
-        out(f"{short}_ps = {ps(figure)}")
+        out(f"{short}_ps = {flip.ps(figure)}")
     return results
 
 

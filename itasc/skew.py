@@ -189,10 +189,6 @@ def meas_timings(folder, index):
     return timings
 
 
-def ps(seconds):
-    return f"{seconds * 1e12:.2f}"
-
-
 def skew_bench(setup, names, out=print):
     """The worst skew of each named s2d over both edges of A, as CELL_ps without the itasc_ prefix, with
     each edge's delays in notes."""
@@ -206,10 +202,10 @@ def skew_bench(setup, names, out=print):
         short = name.removeprefix("itasc_")
         timings = table_timings(folder / table(index), index, setup.vdd, f"{name} at {setup.corner}")
         for edge, timing in timings.items():
-            out(f"note: {short} {edge}: A to X {ps(timing.delay_x)} ps, A to X_N {ps(timing.delay_x_n)} ps, "
-                f"skew {ps(timing.skew)} ps")
+            out(f"note: {short} {edge}: A to X {flip.ps(timing.delay_x)} ps, A to X_N {flip.ps(timing.delay_x_n)} ps, "
+                f"skew {flip.ps(timing.skew)} ps")
         edge, figure = worst_skew(timings)
         out(f"note: {short} worst skew on {edge}")
-        out(f"{short}_ps = {ps(figure)}")
+        out(f"{short}_ps = {flip.ps(figure)}")
         results[name] = timings
     return results

@@ -1,6 +1,6 @@
 import pytest
 
-from itasc import chain, dcvs, flip, spice
+from itasc import chain, dcvs, flip, skew, spice
 from waves import at, write_table
 
 VDD = 1.8
@@ -140,7 +140,7 @@ def setup(tmp_path, path):
 
 def test_an_s2d_whose_pins_differ_fails_before_any_run(tmp_path):
     path = netlist(tmp_path, S2D_PORTS[:-1])
-    with pytest.raises(chain.ChainError, match="itasc_s2d_1 has pins"):
+    with pytest.raises(skew.SkewError, match="itasc_s2d_1 has pins"):
         chain.chain_bench(setup(tmp_path, path), ["itasc_dcvs_xor2_1", chain.S2D])
     assert not (tmp_path / "runs").exists()
 
