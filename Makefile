@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all views lef test pytest signoff margin clean
+.PHONY: all views lef test pytest signoff margin sizing clean
 
 all: views
 
@@ -56,6 +56,13 @@ margin: views
 	    --netlists $(MARGIN)/netlists --folder $(MARGIN)/ff_$$temp > $(MARGIN)/quiescent_ff_$$temp.txt || exit 1; \
 	done
 	grep -h "=" $(MARGIN)/*.txt | grep -v "^row "
+
+# sizing sweep on the extracted cells, run on demand, and `python3 -m itasc.sizing --choose build/sizing`
+# picks each cell's point from it. A sweep that finds the CSVs of an earlier one stops, and SIZING=--resume
+# carries a stopped sweep on.
+SIZING ?=
+sizing: $(VENV)/installed
+	$(PY) -m itasc.sizing $(SIZING)
 
 clean:
 	rm -rf build

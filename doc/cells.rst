@@ -59,7 +59,7 @@ second rail, and the s2d is set beside a ``sky130_fd_sc_hs__buf_1`` with an inve
      - 4 + 3
    * - itasc_dcvs_xor2_1
      - X = A ^ B
-     - 14
+     - 15
      - 12
      - 9.88
      - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
@@ -67,7 +67,7 @@ second rail, and the s2d is set beside a ``sky130_fd_sc_hs__buf_1`` with an inve
      - 8 + 3
    * - itasc_dcvs_ao21_1
      - X = G | (P & C)
-     - 13
+     - 14
      - 12
      - 9.88
      - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
@@ -78,10 +78,11 @@ Our widths in sites are what ``python -m itasc.build`` prints, and ``tests/test_
 device counts and gate widths are counted from the drawn poly over diffusion in ``tests/test_placer.py``,
 against the figures read from each CDL. The kit's widths are the SIZE lines of the sky130hs platform's
 ``sky130_fd_sc_hs_merged.lef`` under OpenROAD-flow-scripts (1.44 um for inv_1, 1.92 um for buf_1,
-3.84 um for xor2_1, 3.36 um for a21o_1 and 0.48 um for tapvpwrvgnd_1). The DCVS cells are wider than the
-kit's pairs by about 30%, because each keeps its tree in the n row with nothing above it (see the
-xor2's stick diagram) and its complementary inputs on separate pins. The s2d is wider still, for the
-reason given below.
+3.84 um for xor2_1, 3.36 um for a21o_1 and 0.48 um for tapvpwrvgnd_1). Against the kit's cell with an
+inv_1 for the second rail, the xor2 (7.20 um against 5.28 um) is 1.36 times as wide and the ao21
+(6.72 um against 4.80 um) 1.40 times. Each keeps its tree in the n row with nothing above it (see the
+xor2's stick diagram), its pull-ups in a p-row chain of their own and its complementary inputs on
+separate pins. The s2d is wider still, for the reason given below.
 
 Pin access
 ----------
@@ -106,11 +107,11 @@ point of each pin of a pair on one track, in neighbouring columns. The counts be
      - A 9, X 6, X_N 6
      - X and X_N 6
    * - itasc_dcvs_xor2_1
-     - A 12, A_N 5, B 1, B_N 1, X 5, X_N 5
-     - A and A_N 1, B and B_N 1, X_N and X 5
+     - A 10, A_N 5, B 1, B_N 1, X 6, X_N 6
+     - A and A_N 1, B and B_N 1, X_N and X 6
    * - itasc_dcvs_ao21_1
-     - G 1, G_N 1, P 1, P_N 1, C 2, C_N 1, X 5, X_N 5
-     - P_N and P 1, G and G_N 1, C and C_N 1, X_N and X 5
+     - G 1, G_N 1, P 1, P_N 1, C 2, C_N 1, X 6, X_N 6
+     - P_N and P 1, G and G_N 1, C and C_N 1, X_N and X 6
    * - itasc_tapvpwrvgnd_1
      - no signal pins
      -
@@ -298,46 +299,64 @@ are 0.74 um, and the pull-ups and output pfets are 0.84 um (see `Pull-up width`_
 Stick diagram
 ~~~~~~~~~~~~~
 
-The placement file follows the stick diagram below. The tree takes columns 0 to 7 of the n row in two chains, with nothing above it in the p row. The pull-ups and
-the output inverters take columns 8 to 13. Device names stand on the gate boundary between two contacts,
-with the gate's net below them.
+The placement file follows the stick diagram below. The tree takes columns 0 to 7 of the n row in two
+chains, with nothing above it in the p row. The pull-ups stand in a p-row chain of their own in columns 8
+to 10, with nothing below them in the n row, so that their width can be set apart from the output pfets'
+(DR20). The output inverters take columns 11 to 14, with X_N and X side by side in columns 12 and 13.
+Device names stand on the gate boundary between two contacts, with the gate's net below them.
 
 .. code-block:: text
 
-   column      0        1        2        3        4        5        6        7        8        9        10       11       12       13
+   column      0        1        2        3        4        5        6        7        8        9        10       11       12       13       14
 
-   p row                                                                               n1  MP0 VPWR MP3 X_N       X   MP2 VPWR MP1  n2
-                                                                                            n2       n2                n1       n1
+   p row                                                                               n2  MP1 VPWR MP0  n1      VPWR MP3 X_N       X   MP2 VPWR
+                                                                                            n1       n2                n2                n1
 
-   track 6     A--------------------------------------------------------------A        n1               X_N       X
-   track 5     A        A_N---(A_N)----------------------------------(A_N)    A        n1*              X_N       X
-   track 4     A   (A)               (B)  B        B_N (B_N)             (A)  A                 *============= n2 met1 =============*
-   track 3              *============================================ n1 met1 =========+===================================*
-     li1                                                             n2-----------------------(bar)                      (bar)
-   track 2                       *================= a1 met1 ==================*
-   track 1     *================= a0 met1 ==================*
+   track 7                                                                             n2                n1               X_N       X
+   track 6     A---------------------------------------------------------(A)--A        n2              n1*                X_N       X
+   track 5     A        A_N(A_N)------------------------------(A_N)                    n2       +========+======== n1 met1 ==================+
+   track 4     A   (A)               (B)  B        B_N (B_N)         n2----------------n2-------|------(bar)~~~~~~~~~~~   X_N       X    (n1)*
+   track 3              *=============================== n1 met1 ===============================+                         X_N       X
+     li1                                                             n2
+   track 2     *                 *================= a1 met1 ==================*             (n1)*                         X_N       X
+   track 1     *================= a0 met1 ==================*                 *                                           X_N       X
 
-   n row       a0  MN0  n1  MN1  a1  MN4 VGND     VGND MN5  a0  MN3  n2  MN2  a1               VGND MN7 X_N       X   MN6 VGND
-                    A       A_N       B                B_N      A_N       A                          n2                n1
+   n row       a0  MN0  n1  MN1  a1  MN4 VGND     VGND MN5  a0  MN3  n2  MN2  a1                                 VGND MN7 X_N       X   MN6 VGND
+                    A       A_N       B                B_N      A_N       A                                            n2                n1
 
-In the diagram ``(A)`` is a poly contact, ``(bar)`` a poly bar's contact, ``*`` an mcon, ``---`` li1 and
-``===`` met1, and ``+`` marks n1's met1 branch up column 8 to MP0's drain. The two tree chains read
-``a0 |A| n1 |A_N| a1 |B| VGND`` and ``VGND |B_N| a0 |A_N| n2 |A| a1``.
+In the diagram ``(A)`` is a poly contact, ``(bar)`` a poly bar's contact and ``~~~`` its poly, ``*`` an
+mcon, ``---`` li1 and ``===`` met1. ``+`` marks a corner or branch of n1's met1 and ``|`` its run up a
+column. The line marked li1 shows n2's li1 rising in column 6 under n1's met1 on track 3. The two tree chains read
+``a0 |A| n1 |A_N| a1 |B| VGND`` and ``VGND |B_N| a0 |A_N| n2 |A| a1``, and the pull-ups
+``n2 |MP1| VPWR |MP0| n1``.
 
 The tree is not planar in li1 (DR12). Its inner nodes a0 and a1 each appear twice, in columns 0 and 5
 and in columns 2 and 7, and both spans cross n1 and n2, so each is joined by a met1 jumper, a0 on
-track 1 and a1 on track 2. n1 leaves the tree in met1 on track 3 and n2 in li1 on track 3, under the
-input contacts. n2 then crosses the two outputs in met1 on track 4 to reach MP1's drain, and n1 reaches
-MP0's drain through a short met1 branch in column 8. All met1 inside the cell is written to the LEF as
-OBS, and every pin is on li1.
+track 1 and a1 on track 2. Each jumper has a second mcon at one end, where the next track is free, to
+lower the contact resistance there. For a0 it is in column 0 on track 2 and for a1 in column 7 on
+track 1. The two mcons of such an end are closer than the met1 spacing allows between their pads, so the
+placer draws one met1 pad over both.
 
-Each pair of output-side gates with the same net is joined by a poly bar on track 3, contacted in the
-column between them: boundaries 9 and 10 (n2) and 12 and 13 (n1). The tree's inputs are contacted on
-track 4 (A on boundaries 1 and 7, B on 3, B_N on 5), except A_N on boundaries 2 and 6, which are contacted
-on track 5. Two neighbouring gates can't both have a contact on one track, and each tree chain holds three
-gates in a row. Track 5 is barred for tree inputs only next to a pfet wider than 0.74 um (licon.9, DR14),
-and the p row above the tree is empty, so it is free here. A runs round the top on track 6 and A_N along
-track 5 under it.
+n1 leaves the tree in met1 on track 3. n2 rises in li1 from its contact in column 6 to track 4 and runs
+along it to the bar, with a branch up column 8 to MP1's drain. A's last gate is contacted on track 6,
+where A runs, so that column 7 is free for n2 on track 4 even when an lvt tree stands 135 nm higher. n1's met1 goes as far as
+column 9, where it drops to MP1's gate contact on track 2 and climbs to track 5, crossing n2's li1 on the
+way. On track 5 it runs over the outputs to MN6/MP2's gate contact in column 14, with a branch up
+column 10 to MP0's drain. All met1 inside the cell is written to the LEF as OBS, and every pin is on li1.
+
+MP0's gate (n2, boundary 10) is joined to the shared gate of MN7 and MP3 (boundary 12) by a poly bar on
+track 4, contacted in column 10. The bar crosses boundary 11, where neither row has a gate. The placer
+takes a bar over two boundaries only across such an empty boundary, and refuses any bar that comes within
+0.075 um of a diffusion (poly.4). MP1's gate (n1, boundary 9) runs down out of the p row to a contact on
+track 2, where the n row below it is empty. The shared gate of MN6 and MP2 (n1, boundary 14) is contacted
+on track 4 at the cell's right side. Both are side contacts, with the licon beside the gate, on the side
+of the column that its li1 reaches, rather than centred on the poly.
+
+The tree's inputs are contacted on track 4 (A on boundary 1, B on 3, B_N on 5), except A_N on
+boundaries 2 and 6, which are contacted on track 5, and A on boundary 7, contacted on track 6. Two neighbouring gates can't both have a contact on
+one track, and each tree chain holds three gates in a row. Track 5 is barred for tree inputs only next to
+a pfet wider than 0.74 um (licon.9, DR14), and the p row above the tree is empty, so it is free here. A
+runs from column 0 along track 6 to its last gate, and A_N along track 5 under it.
 
 Pins and pairs
 ~~~~~~~~~~~~~~
@@ -354,20 +373,20 @@ whose via1 pad would come closer than 0.14 um to met1 in the cell.
      - Access points (column, track)
      - Side by side
    * - A, A_N
-     - A: column 0 on tracks 4 to 6, track 6 over columns 0 to 7, column 7 on tracks 4 to 6. A_N: track 5
+     - A: column 0 on tracks 4 to 6 and track 6 over columns 1 to 7. A_N: track 5
        over columns 1 to 5
      - columns 0 and 1 on track 5
    * - B, B_N
      - B: (3, 4). B_N: (4, 4)
      - columns 3 and 4 on track 4
    * - X_N, X
-     - columns 10 and 11 on tracks 1, 2, 5, 6 and 7
-     - columns 10 and 11 on any of those tracks
+     - columns 12 and 13 on tracks 1, 2, 3, 4, 6 and 7
+     - columns 12 and 13 on any of those tracks
 
 Size
 ~~~~
 
-The xor2 is 14 sites (6.72 um) wide with 12 devices and 9.88 um of gate width, as built by
+The xor2 is 15 sites (7.20 um) wide with 12 devices and 9.88 um of gate width, as built by
 ``python -m itasc.build`` and counted from the drawn poly over diffusion in ``tests/test_placer.py``. The
 nearest cell of the kit, ``sky130_fd_sc_hs__xor2_1``, is 8 sites in the sky130hs platform's LEF and gives
 one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
@@ -375,7 +394,9 @@ one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
 Pull-up width
 ~~~~~~~~~~~~~
 
-Each pull-up shares a diffusion chain with an output pfet, so the two have one width. It was chosen from a
+When the schematic sweeps below were run, each pull-up shared a diffusion chain with an output pfet, so
+the two had one width. The pull-ups now stand in a chain of their own (DR20) and are sized on the
+extracted cell, with that sweep in DCVS margin (``doc/margin.rst``). The shared width was chosen from a
 schematic sweep of the xor2 at sf and 1.62 V, with 5 fF on each output, junction estimates on every device
 (AD = AS = 0.3 W, PD = PS = 2 (W + 0.3)) and mirrored input ramps of 50 ps. The flip runs from the
 switching pair's crossing until both outputs are within 10% of their rails, worst over the eight
@@ -493,30 +514,36 @@ Layout
 ~~~~~~
 
 Both trees fit one chain of six nfets in columns 0 to 6,
-``m2 |P_N| VGND |C| m1 |P| n1 |G| VGND |C_N| m2 |G_N| n2``, which shares the two VGND contacts between the trees. Its two ends are both m2, and they are
-joined by a met1 jumper on track 1. n1 leaves the middle of the chain in met1 on track 2 and runs on
-track 3 to its bar, with a branch up column 7 to MP0, and n2 leaves the end of the chain in li1 on
-track 3. Columns 7 to 12 hold the pull-ups and output inverters as in the xor2, one column closer, so the
-cell is 13 sites.
+``m2 |P_N| VGND |C| m1 |P| n1 |G| VGND |C_N| m2 |G_N| n2``, which shares the two VGND contacts between
+the trees. Its two ends are both m2, and they are joined by a met1 jumper on track 1, with a second mcon
+in column 0 on track 2 as in the xor2's a0. Columns 7 to 13 hold the pull-ups and the output inverters as
+in the xor2, one column closer, so the cell is 14 sites (6.72 um). The pull-ups are in columns 7 to 9 and
+the output pair is in columns 11 (X_N) and 12 (X).
+
+n1 leaves the middle of the chain in met1 on track 2 and runs along that track to MP1's gate
+(boundary 8), which comes down out of the p row to a contact there. n1 then climbs column 8 to track 5
+and runs over the outputs to MN6/MP2's gate (boundary 13), contacted on track 4 at the cell's right side,
+with a branch up column 9 to MP0's drain. n2 leaves the end of the chain in li1 on track 3, turns up
+column 7 to MP1's drain and runs along track 4 to the poly bar. The bar is contacted in column 9 and joins
+MP0's gate (boundary 9) to MN7/MP3's (boundary 11) across the empty boundary 10.
 
 .. code-block:: text
 
-   column        0        1        2        3        4        5        6        7        8        9        10       11       12
+   column        0        1        2        3        4        5        6        7        8        9        10       11       12       13
 
-   p row                                                                        n1  MP0 VPWR MP3 X_N       X   MP2 VPWR MP1  n2
-                                                                                     n2       n2                n1       n1
+   p row                                                                        n2  MP1 VPWR MP0  n1      VPWR MP3 X_N       X   MP2 VPWR
+                                                                                     n1       n2                n2                n1
 
-   track 7                                                                      n1               X_N       X                 n2
-   track 6                    (C)  C--------C       C_N (C_N)                   n1               X_N       X                 n2
-   track 5                                                                     n1*               X_N       X                 n2
-   track 4          (P_N) P_N      P    (P)    (G)   G      G_N  (G_N)          +        *============= n2 met1 =============*
-   track 3                                                             *========+======== n1 met1 ==================*
-     li1                                                               n2--------------(bar)                      (bar)
-   track 2                                  *=========== n1 ===========*
-   track 1       *================= m2 met1 ==================*
+   track 7                                                                      n2                n1               X_N       X
+   track 6                    (C)  C--------C       C_N (C_N)                   n2              n1*                X_N       X
+   track 5                                                                      n2       +========+======== n1 met1 ==================+
+   track 4          (P_N) P_N      P    (P)    (G)   G      G_N  (G_N)          n2-------|------(bar)~~~~~~~~~~~   X_N       X    (n1)*
+   track 3                                                             n2-------n2       |                         X_N       X
+   track 2       *                          *=============== n1 met1 ================(n1)*                         X_N       X
+   track 1       *================= m2 met1 ==================*                                                    X_N       X
 
-   n row         m2  MN4 VGND MN2  m1  MN1  n1  MN0 VGND MN5  m2  MN3  n2               VGND MN7 X_N       X   MN6 VGND
-                     P_N       C        P        G       C_N      G_N                         n2                n1
+   n row         m2  MN4 VGND MN2  m1  MN1  n1  MN0 VGND MN5  m2  MN3  n2                                 VGND MN7 X_N       X   MN6 VGND
+                     P_N       C        P        G       C_N      G_N                                           n2                n1
 
 Each complementary input pair has its gates two apart in the chain, so P_N and P, and G and G_N, are
 contacted on track 4 and reach towards each other, which puts each pair on neighbouring columns. The inner
@@ -541,8 +568,8 @@ two of each, P and G, are contacted across the track so that their li1 keeps 0.1
      - C: (2, 6), (3, 6). C_N: (4, 6)
      - columns 3 and 4 on track 6
    * - X_N, X
-     - columns 9 and 10 on tracks 1, 2, 5, 6 and 7
-     - columns 9 and 10 on any of those tracks
+     - columns 11 and 12 on tracks 1, 2, 3, 4, 6 and 7
+     - columns 11 and 12 on any of those tracks
 
 The access points are those that ``itasc/pins.py`` reads from ``lef/itasc_dcvs_ao21_1.lef``. Each input
 has one access point or two, as the xor2's B and B_N have, so a router has little choice there.
@@ -555,10 +582,11 @@ Pull-up sweep
 ~~~~~~~~~~~~~
 
 The ao21's pull-ups were swept as the xor2's, with
-``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-20.
-Of its 24 transitions, 10 flip the outputs and give the figures below, the worst of each. In the other 14
-the outputs hold, and at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um and
-125 C).
+``build/venv/bin/python benches/pullup_sweep.py --cell itasc_dcvs_ao21_1 --cross-check`` on 2026-12-20,
+when each still shared a chain with an output pfet. They now stand in a chain of their own and are sized
+on the extracted cell, with the sweep in DCVS margin (``doc/margin.rst``). Of the ao21's 24 transitions,
+10 flip the outputs and give the figures below, the worst of each. In the other 14 the outputs hold, and
+at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um and 125 C).
 
 .. list-table::
    :header-rows: 1

@@ -8,11 +8,14 @@ from pathlib import Path
 from itasc import dcvs, flip, skew, spice
 
 XOR2 = "itasc_dcvs_xor2_1"
+AO21 = "itasc_dcvs_ao21_1"
 S2D = "itasc_s2d_1"
 MIRRORED = "mirrored"
 DRIVERS = (XOR2, S2D, MIRRORED)
+KNOWN = (XOR2, AO21, S2D, MIRRORED)
 
-# the next cell of the chain: its input pair that the cell drives, and its other inputs' levels
+# The input pair that a DCVS cell takes from the one before it in a chain, with its other inputs'
+# levels. It is used for the next cell, and for a DCVS driver, whose pair is ramped.
 NEXT = {
     "itasc_dcvs_xor2_1": ("A", {"B": 0}),
     "itasc_dcvs_ao21_1": ("C", {"G": 0, "P": 1}),
@@ -24,7 +27,22 @@ class ChainError(RuntimeError):
 
 
 def short(driver):
-    return {XOR2: "xor2", S2D: "s2d", MIRRORED: "mirrored"}[driver]
+    return {XOR2: "xor2", AO21: "ao21", S2D: "s2d", MIRRORED: "mirrored"}[driver]
+
+
+def check_drivers(drivers):
+    drivers = tuple(drivers)
+    if unknown := [driver for driver in drivers if driver not in KNOWN]:
+        raise ChainError(f"no chain driver {', '.join(unknown)}, only {', '.join(KNOWN)}")
+    if not drivers or len(set(drivers)) != len(drivers):
+        raise ChainError("the chain needs its drivers, each named once")
+    return drivers
+
+
+def drives(driver, case):
+    """Whether the driver feeds the case: an ao21 drives only the chain's own pair, as its carry does in
+    an adder, and the others drive any switching pair."""
+    return driver != AO21 or case.switching == NEXT[case.cell.name][0]
 
 
 @dataclass(frozen=True)
@@ -66,13 +84,13 @@ class Link:
         return [f"v({self.node(name)})" for name in ("in", "in_n", "x", "x_n")]
 
 
-def links(cells):
-    """Every transition of each cell that flips X, after each driver, numbered from 1."""
+def links(cells, drivers=DRIVERS):
+    """Every transition of each cell that flips X, after each driver that feeds it, numbered from 1."""
     made = []
     for name in cells:
-        for driver in DRIVERS:
+        for driver in check_drivers(drivers):
             for case in dcvs.cases(name):
-                if case.flips:
+                if case.flips and drives(driver, case):
                     made.append(Link(driver, case, len(made) + 1))
     return made
 
@@ -100,10 +118,15 @@ def link_lines(link, ports, vdd):
                   f"V{tag}_in_n {link.node('in_n')} 0 {dcvs.source(1 - first, 1 - last, vdd)}"]
     else:
         lines.append(f"V{tag}_a {link.node('a')} 0 {dcvs.source(first, last, vdd)}")
-        pins = {**rails(link), "A": link.node("a"), "X": link.node("in"), "X_N": link.node("in_n")}
-        if link.driver == XOR2:
+        pins = {**rails(link), "X": link.node("in"), "X_N": link.node("in_n")}
+        if link.driver == S2D:
+            pins["A"] = link.node("a")
+        else:
             lines.append(f"V{tag}_a_n {link.node('a_n')} 0 {dcvs.source(1 - first, 1 - last, vdd)}")
-            pins.update({"A_N": link.node("a_n"), "B": "0", "B_N": link.vpwr})
+            pair, held = NEXT[link.driver]
+            pins.update({pair: link.node("a"), f"{pair}_N": link.node("a_n")})
+            for name, level in held.items():
+                pins.update({name: link.level(level), f"{name}_N": link.level(1 - level)})
         lines.append(f"X{tag}_driver {instance(link.driver, ports[link.driver], pins, link.name)}")
 
     # cell under test
@@ -172,22 +195,26 @@ def worst(timings):
                    for figure in ("delay", "skew_out", "skew_in")))
 
 
-def chain_bench(setup, names, out=print, jobs=None):
+def chain_bench(setup, names, out=print, jobs=None, drivers=DRIVERS):
     """For each DCVS cell of names, its worst in-context delay and the worst skew it hands on after each
-    driver: an extracted xor2's pair, the s2d's pair and a mirrored ramp pair, as CELL_after_DRIVER_ps and
-    CELL_after_DRIVER_skew_ps. The drivers must be among names, so that their netlists are given."""
+    driver, as CELL_after_DRIVER_ps and CELL_after_DRIVER_skew_ps. The drivers are by default an extracted
+    xor2's pair, the s2d's pair and a mirrored ramp pair, and an extracted ao21's carry can be added.
+    The setup's netlists must hold every driver's cell."""
+    drivers = check_drivers(drivers)
     cells = [name for name in names if name in dcvs.CELLS]
     if not cells:
         raise ChainError(f"none of {', '.join(names)} is a DCVS cell of the table")
     ports = {}
     for name in cells:
         ports[name] = dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist")
-    ports[S2D] = skew.check_ports(spice.cell_ports(setup, S2D), S2D)
-    if XOR2 not in ports:
-        ports[XOR2] = dcvs.check_ports(spice.cell_ports(setup, XOR2), XOR2, "netlist")
+    if S2D in drivers:
+        ports[S2D] = skew.check_ports(spice.cell_ports(setup, S2D), S2D)
+    for driver in drivers:
+        if driver in dcvs.CELLS and driver not in ports:
+            ports[driver] = dcvs.check_ports(spice.cell_ports(setup, driver), driver, "netlist")
 
-    made = links(cells)
-    groups = {driver: [link for link in made if link.driver == driver] for driver in DRIVERS}
+    made = links(cells, drivers)
+    groups = {driver: [link for link in made if link.driver == driver] for driver in drivers}
     title = f"DCVS chain at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
 
     def simulate(driver):
@@ -195,13 +222,13 @@ def chain_bench(setup, names, out=print, jobs=None):
         spice.run(folder, deck(f"{title}, after {short(driver)}", setup.lines, groups[driver], ports, setup.vdd))
         return folder
 
-    jobs = jobs or min(len(DRIVERS), os.cpu_count() or 1)
+    jobs = jobs or min(len(drivers), os.cpu_count() or 1)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        folders = dict(zip(DRIVERS, pool.map(simulate, DRIVERS)))
+        folders = dict(zip(drivers, pool.map(simulate, drivers)))
 
     results = {}
     for name in cells:
-        for driver in DRIVERS:
+        for driver in drivers:
             figure = f"{dcvs.cell(name).short}_after_{short(driver)}"
             try:
                 timings = {link.name: timing(link, Path(folders[driver]) / link.table, setup.vdd)

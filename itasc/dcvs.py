@@ -206,14 +206,14 @@ def source(first, last, vdd, hold=HOLD, ramp=RAMP):
     return f"{a:g}" if a == b else f"PWL(0 {a:g} {hold:g} {a:g} {hold + ramp:g} {b:g})"
 
 
-def copy_lines(copy, vdd, load=LOAD):
+def copy_lines(copy, vdd, load=LOAD, ramp=RAMP):
     """The copy's supply, its input pairs (mirrored ramps for a transition), the instance and its loads."""
     found = cell(copy.cell)
     first, last = (copy.case.first, copy.case.last) if copy.case else (copy.state, copy.state)
     lines = [f"* {copy.tag}: {copy.name}", f"V{copy.tag}_vpwr {copy.node('VPWR')} 0 {vdd:g}"]
     for name, a, b in zip(found.inputs, first, last):
         for pin, level_a, level_b in ((name, a, b), (f"{name}_N", 1 - a, 1 - b)):
-            lines.append(f"V{copy.node(pin)} {copy.node(pin)} 0 {source(level_a, level_b, vdd)}")
+            lines.append(f"V{copy.node(pin)} {copy.node(pin)} 0 {source(level_a, level_b, vdd, ramp=ramp)}")
     lines.append(f"X{copy.tag} {' '.join(copy.node(pin) for pin in copy.ports)} {copy.cell}")
     if load:
         lines += [f"C{copy.node('X')} {copy.node('X')} 0 {load}", f"C{copy.node('X_N')} {copy.node('X_N')} 0 {load}"]

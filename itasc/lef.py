@@ -5,6 +5,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import spice
 from .template import SITE_NAME
 
 METALS = {"li1": "li1", "met1": "met1"}
@@ -28,16 +29,14 @@ def read_cdl(path, name):
     kinds = dict(word.split(":") for word in info[1].split()) if info else {}
     if missing := [port for port in ports if port not in kinds]:
         raise LefError(f"{path}: *.PININFO gives no direction for {', '.join(missing)}")
-    gates = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "Mm" and len(words) >= 6:
-            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            try:
-                area = float(sizes["w"]) * float(sizes["l"])
-            except (KeyError, ValueError):
-                raise LefError(f"{path}: {words[0]} has no readable W and L") from None
-            gates[words[2]] = gates.get(words[2], 0.0) + area
+    try:
+        devices = spice.read_schematic(path, name).devices.values()
+        gates = {}
+        for device in devices:
+            area = device.width * float(device.length) * device.fingers
+            gates[device.nodes[1]] = gates.get(device.nodes[1], 0.0) + area
+    except (spice.SpiceError, ValueError) as error:
+        raise LefError(f"{path}: {error}") from None
     return ports, kinds, gates
 
 

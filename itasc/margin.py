@@ -11,7 +11,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from itasc import chain, dcvs, flip, skew, spice
+from itasc import chain, dcvs, flip, lone, skew, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "signoff" / "itasc" / "netlists"
@@ -63,7 +63,7 @@ def quiescent_bench(setup, names, out=print):
 
 
 BENCHES = {"flip": flip_bench, "quiescent": quiescent_bench, "chain": chain.chain_bench,
-           "skew": skew.skew_bench}
+           "skew": skew.skew_bench, "lone": lone.lone_bench, "leakage": lone.leakage_bench}
 
 
 def main(argv=None):
@@ -91,7 +91,7 @@ def main(argv=None):
             setup = spice.from_signoff()
         BENCHES[args.bench](setup, args.cells)
     except (spice.SpiceError, flip.FlipError, dcvs.DcvsError, chain.ChainError,
-            skew.SkewError) as error:
+            skew.SkewError, lone.LoneError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,12 +12,13 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 SUPPLY = {"n": "VGND", "p": "VPWR"}
 RAILS = ("VGND", "VPWR")
 PADS = ("h", "v", "side")
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 
 # keys of each table in [place]
 PLACE_KEYS = {"sites", "chain", "shared", "contact", "bar", "wire"}
 CHAIN_KEYS = {"row", "column", "devices", "start", "extents"}
 CONTACT_KEYS = {"gate", "track", "reach", "pad", "row", "net"}
-BAR_KEYS = {"gates", "track", "net"}
+BAR_KEYS = {"gates", "track", "column", "net"}
 WIRE_KEYS = {"net", "layer", "path", "vias"}
 
 
@@ -30,7 +31,13 @@ class Device:
     drain: str
     gate: str
     source: str
-    width: int           # nm
+    width: int           # nm, of each finger
+    fingers: int
+    model: str
+
+    @property
+    def lvt(self):
+        return "lvt" in self.model.lower()
 
 
 def read_devices(path, cell):
@@ -39,7 +46,8 @@ def read_devices(path, cell):
         schematic = spice.read_schematic(path, cell)
     except spice.SpiceError as error:
         raise PlacementError(str(error)) from None
-    return {name: Device(*each.nodes[:3], round(each.width * 1000)) for name, each in schematic.devices.items()}
+    return {name: Device(*each.nodes[:3], round(each.width * 1000), each.fingers, each.model)
+            for name, each in schematic.devices.items()}
 
 
 def read_place(path):
@@ -78,6 +86,9 @@ class Cell:
         self.diffusion = {}      # row -> list of (left, bottom, right, top)
         self.npc = []            # poly licons
         self.shared = set()      # boundaries whose n and p gates are one poly
+        self.chains = {}         # row -> list of (first column, last column, where, gates)
+        self.channels = []       # (box of poly over diffusion, lvt, row, boundary)
+        self.lvt = []            # channel boxes of each lvt chain
 
     def column(self, i):
         return self.t.column_x0 + i * self.t.site
@@ -105,8 +116,15 @@ class Cell:
 
 # chains
 
+def leaves(device, net):
+    """The net that a device's fingers end on when they start from net."""
+    other = device.source if net == device.drain else device.drain
+    return other if device.fingers % 2 else net
+
+
 def chain_nets(chain, devices, where):
-    """The diffusion nets of a chain, left to right, from its devices' drains and sources."""
+    """The diffusion nets of a chain, left to right, and the device under each gate. A device with m
+    fingers takes m gates, its drain and source alternating."""
     names = chain.get("devices")
     if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
         raise PlacementError(f"{where}: devices must be a list of device names")
@@ -126,15 +144,34 @@ def chain_nets(chain, devices, where):
         first = chosen[0]
         options = [first.source, first.drain]
         if len(chosen) > 1:
-            options = [net for net in options if (ends[0] - {net} or {net}) & ends[1]]
+            options = [net for net in options if leaves(first, net) in ends[1]]
         start = options[0]
 
-    nets = [start]
+    nets, fingers = [start], []
     for device, name in zip(chosen, names):
         if nets[-1] not in (device.drain, device.source):
             raise PlacementError(f"{where}: {name} does not continue the chain from {nets[-1]}")
-        nets.append(device.source if nets[-1] == device.drain else device.drain)
-    return nets, chosen
+        for _ in range(device.fingers):
+            nets.append(device.source if nets[-1] == device.drain else device.drain)
+            fingers.append(device)
+    return nets, fingers
+
+
+def chain_lvt(chain, devices, row, where):
+    """Whether a chain goes under lvtn: all its devices nfet_01v8_lvt, or none lvt at all."""
+    chosen = {name: devices[name] for name in chain["devices"]}
+    lvt = {name for name, device in chosen.items() if device.lvt}
+    if not lvt:
+        return False
+    if lvt != set(chosen):
+        raise PlacementError(f"{where}: lvt devices {', '.join(sorted(lvt))} share a chain with "
+                             f"{', '.join(sorted(set(chosen) - lvt))}, but lvtn covers a whole chain")
+    for name, device in chosen.items():
+        if device.model.lower() != NFET_LVT:
+            raise PlacementError(f"{where}: {name} is a {device.model}, and only {NFET_LVT} is drawn under lvtn")
+    if row != "n":
+        raise PlacementError(f"{where}: lvt nfets must be in the n row")
+    return True
 
 
 def end_shift(t, where):
@@ -162,12 +199,25 @@ def draw_chain(cell, chain, devices, where):
     height = widths.pop()
     if height < t.least_width:
         raise PlacementError(f"{where}: width {height} nm is under the least drawn width {t.least_width} nm")
+    lvt = chain_lvt(chain, devices, row, where)
     last = first + len(chosen)
+    fingered = [f"{name} m={devices[name].fingers}" for name in chain["devices"] if devices[name].fingers > 1]
+    gates = f"{len(chosen)} gate{'s' if len(chosen) > 1 else ''}" + (f" ({', '.join(fingered)})" if fingered else "")
     if first < 0 or last >= cell.sites:
-        raise PlacementError(f"{where}: columns {first} to {last} leave the cell's {cell.sites} sites")
+        raise PlacementError(f"{where}: columns {first} to {last}, for {gates}, leave the cell's {cell.sites} sites")
+    for low, high, other, their in cell.chains.get(row, []):
+        if first <= high and low <= last:
+            raise PlacementError(f"{where}: columns {first} to {last}, for {gates}, overlap columns {low} to {high} "
+                                 f"of {other}, for {their}")
+    cell.chains.setdefault(row, []).append((first, last, where, gates))
 
     # diffusion
-    bottom, top = (t.gate_bottom, t.gate_bottom + height) if row == "n" else (t.gate_top - height, t.gate_top)
+    # An lvt chain stands higher, so that its lvtn keeps half the lvtn spacing from the row's edge, where a
+    # mirrored row's lvtn may be.
+    floor = t.gate_bottom
+    if lvt:
+        floor = max(floor, half(t["lvtn.space"], t.rules.grid_nm) + t["lvtn.enclose_gate"])
+    bottom, top = (floor, floor + height) if row == "n" else (t.gate_top - height, t.gate_top)
     if top > t.ndiff_top and row == "n" or bottom < t.pdiff_bottom and row == "p":
         raise PlacementError(f"{where}: a {height} nm chain crosses the n-well's margin")
     size, enclose, shift = t["licon.size"], t["licon.diff_enclose"], end_shift(t, where)
@@ -177,10 +227,14 @@ def draw_chain(cell, chain, devices, where):
     cell.diffusion.setdefault(row, []).append((left, bottom, right, top))
 
     # gates
+    half_width, channels = t["poly.width"] // 2, []
     for b in range(first + 1, last + 1):
-        if (row, b) in cell.gates:
-            raise PlacementError(f"{where}: two gates at boundary {b} in the {row} row")
         cell.gates[(row, b)] = [bottom - t["poly.extend_gate"], top + t["poly.extend_gate"]]
+        x = cell.boundary(b)
+        channels.append((x - half_width, bottom, x + half_width, top))
+        cell.channels.append((channels[-1], lvt, row, b))
+    if lvt:
+        cell.lvt.append(channels)
 
     # contacts
     extents = chain.get("extents", {})
@@ -291,19 +345,35 @@ def draw_contact(cell, contact, where):
 
 
 def draw_bar(cell, bar, where):
+    """Poly joining two gates on a track, with its contact on a column between them. The gates are
+    neighbours, or two apart across a boundary that has no gate in either row."""
     t = cell.t
     gates, j = bar.get("gates"), bar.get("track")
     if not (isinstance(gates, list) and len(gates) == 2 and all(isinstance(b, int) for b in gates)
-            and gates[1] == gates[0] + 1 and isinstance(j, int) and 0 <= j < TRACKS):
-        raise PlacementError(f"{where}: a bar joins two neighbouring gates, gates = [b, b + 1], on a track")
+            and gates[1] - gates[0] in (1, 2) and isinstance(j, int) and 0 <= j < TRACKS):
+        raise PlacementError(f"{where}: a bar joins two gates one or two apart, gates = [b, b + 1] or [b, b + 2], "
+                             f"on a track")
+    between = range(gates[0] + 1, gates[1])
+    for b in between:
+        if any((row, b) in cell.gates for row in SUPPLY):
+            raise PlacementError(f"{where}: the bar would cross the gate at boundary {b}")
+    column = bar.get("column", gates[0])
+    if not isinstance(column, int) or not gates[0] <= column < gates[1]:
+        raise PlacementError(f"{where}: the bar's contact must sit on a column between its gates")
     y = cell.track(j)
     for b in gates:
         for row in gate_rows(cell, b, where):
             reach_gate(cell, row, b, y, y)
-    licon = poly_pad(cell, cell.square(cell.column(gates[0]), y, t["licon.size"]))
+    licon = poly_pad(cell, cell.square(cell.column(column), y, t["licon.size"]))
     end = t["licon.poly_enclose_end"]
-    cell.add("poly", (cell.boundary(gates[0]) - t["poly.width"] // 2, licon[1] - end,
-                      cell.boundary(gates[1]) + t["poly.width"] // 2, licon[3] + end))
+    poly = (cell.boundary(gates[0]) - t["poly.width"] // 2, licon[1] - end,
+            cell.boundary(gates[1]) + t["poly.width"] // 2, licon[3] + end)
+    for diff in (box for row in cell.diffusion.values() for box in row):
+        gap = max(poly[0] - diff[2], diff[0] - poly[2], poly[1] - diff[3], diff[1] - poly[3])
+        if gap < t["poly.space_diff"]:
+            raise PlacementError(f"{where}: the bar on track {j} comes within {t['poly.space_diff']} nm of a diffusion "
+                                 f"(poly.4)")
+    cell.add("poly", poly)
     li_end = t["li1.enclose_licon_end"]
     cell.add("li1", (licon[0] - li_end, licon[1], licon[2] + li_end, licon[3]), bar.get("net"), where)
 
@@ -323,36 +393,87 @@ def draw_gates(cell):
         cell.add("poly", (x - half_width, low, x + half_width, high))
 
 
+def gap(a, b):
+    """The distance between two boxes along x or y, whichever is larger; negative where they overlap."""
+    return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
+
+
+def merged(boxes, space):
+    """The boxes, with any two nearer than space joined into one box around both, until none are."""
+    boxes = list(boxes)
+    joined = True
+    while joined:
+        joined = False
+        for i in range(len(boxes)):
+            for k in range(i + 1, len(boxes)):
+                a, b = boxes[i], boxes[k]
+                if gap(a, b) < space:
+                    boxes[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
+                    del boxes[k]
+                    joined = True
+                    break
+            if joined:
+                break
+    return boxes
+
+
 def draw_npc(cell):
     """npc over every poly licon, with boxes nearer than the npc spacing merged into one."""
     t = cell.t
     grow = t["npc.enclose_licon"]
-    boxes = [(a - grow, b - grow, c + grow, d + grow) for a, b, c, d in cell.npc]
-    merged = True
-    while merged:
-        merged = False
-        for i in range(len(boxes)):
-            for k in range(i + 1, len(boxes)):
-                a, b = boxes[i], boxes[k]
-                gap = max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
-                if gap < t["npc.space"]:
-                    boxes[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))
-                    del boxes[k]
-                    merged = True
-                    break
-            if merged:
-                break
+    boxes = merged([(a - grow, b - grow, c + grow, d + grow) for a, b, c, d in cell.npc], t["npc.space"])
     for box in boxes:
         if min(box[0], cell.drawing.width - box[2]) < t.npc_margin:
             raise PlacementError(f"{cell.name}: npc around the poly contacts at {box} comes within {t.npc_margin} nm "
                                  f"of the cell's side, where a mirrored neighbour's npc may be (npc.2)")
         for row in cell.diffusion.values():
             for diff in row:
-                gap = max(box[0] - diff[2], diff[0] - box[2], box[1] - diff[3], diff[1] - box[3])
-                if gap < t["licon.space_npc"]:
+                if gap(box, diff) < t["licon.space_npc"]:
                     raise PlacementError(f"{cell.name}: npc around the poly contacts at {box} comes within "
                                          f"{t['licon.space_npc']} nm of a diffusion (licon.4)")
         cell.add("npc", box)
+
+
+def widened(low, high, least, grid):
+    """A span grown on both sides, on the grid, to at least least."""
+    if high - low >= least:
+        return low, high
+    low -= (least - (high - low)) // 2 // grid * grid
+    return low, low + least
+
+
+def draw_lvtn(cell):
+    """lvtn over each lvt chain, grown around its gates as Magic's GDS output grows LVTN, with boxes nearer
+    than the lvtn spacing merged into one, and clear of every gate that it does not cover."""
+    t = cell.t
+    grow, least, grid = t["lvtn.enclose_gate"], t["lvtn.width"], t.rules.grid_nm
+    boxes = []
+    for channels in cell.lvt:
+        left, right = widened(min(c[0] for c in channels) - grow, max(c[2] for c in channels) + grow, least, grid)
+        bottom, top = widened(min(c[1] for c in channels) - grow, max(c[3] for c in channels) + grow, least, grid)
+        boxes.append((left, bottom, right, top))
+
+    margin = half(t["lvtn.space"], grid)
+    clear, across = t["lvtn.space_fet"], t["lvtn.space_fet_sd"]
+    for box in merged(boxes, t["lvtn.space"]):
+        if min(box[0], cell.drawing.width - box[2]) < margin:
+            raise PlacementError(f"{cell.name}: lvtn at {box} comes within {margin} nm of the cell's side, where a "
+                                 f"mirrored neighbour's lvtn may be (rule lvtn.space, lvtn.2)")
+        if min(box[1], cell.drawing.height - box[3]) < margin:
+            raise PlacementError(f"{cell.name}: lvtn at {box} comes within {margin} nm of the row's edge, where a "
+                                 f"mirrored row's lvtn may be (rule lvtn.space, lvtn.2)")
+        for channel, lvt, row, b in cell.channels:
+            if lvt:
+                continue
+            dx = max(box[0] - channel[2], channel[0] - box[2])
+            dy = max(box[1] - channel[3], channel[1] - box[3])
+            if max(dx, dy) < clear:
+                raise PlacementError(f"{cell.name}: lvtn at {box} comes within {clear} nm of the {row} gate at "
+                                     f"boundary {b}, which it does not cover (rule lvtn.space_fet, lvtn.3a)")
+            if dy < 0 and dx < across:
+                raise PlacementError(f"{cell.name}: lvtn at {box} comes within {across} nm of the {row} gate at "
+                                     f"boundary {b} in the source/drain direction (rule lvtn.space_fet_sd, lvtn.3b)")
+        cell.add("lvtn", box)
 
 
 # wires
@@ -401,6 +522,7 @@ def draw_wire(cell, wire, where):
     size = t["mcon.size"]
     across = size + 2 * t["met1.enclose_mcon"]
     along = size + 2 * t["met1.enclose_mcon_end"]
+    pads = []
     for point in vias:
         x, y = on_grid(cell, point, where)
         runs = [(a, b) for a, b in zip(points, points[1:] or points)
@@ -412,7 +534,15 @@ def draw_wire(cell, wire, where):
         (x0, y0), (x1, y1) = runs[0]
         wide, tall = (along, across) if y0 == y1 else (across, along)
         (left, right), (bottom, top) = cell.span(x, wide), cell.span(y, tall)
-        cell.add("met1", (left, bottom, right, top), net, f"via {point} of {where}")
+        pads.append(((left, bottom, right, top), point))
+
+    # Pads of neighbouring vias closer than the met1 spacing become one pad, which leaves no notch
+    # between them.
+    for pad in merged([pad for pad, _ in pads], t["met1.space"]):
+        cell.add("met1", pad, net, f"via pad of {where}")
+
+    for point in vias:
+        x, y = on_grid(cell, point, where)
         box = cell.square(x, y, size)
         cell.drawing.box("mcon", *box)
         cell.add("li1", box, net, f"via {point} of {where}")
@@ -520,6 +650,7 @@ def draw(template, name, record, folder=CELLS):
         draw_bar(cell, bar, f"{name}: bar {index} (gates {bar.get('gates')})")
     draw_gates(cell)
     draw_npc(cell)
+    draw_lvtn(cell)
     for index, wire in enumerate(place.get("wire", [])):
         draw_wire(cell, wire, f"{name}: wire {index} ({wire.get('net')}, {wire.get('layer')})")
     label_pins(cell, record.pins, check_nets(cell))

@@ -85,10 +85,12 @@ RULES = {
     "implant.space": (0.38, "nsdm.1", "nsdm or psdm spacing (psdm.1 alike)"),
     "implant.enclose_diff": (0.125, "nsd.5a", "nsdm or psdm enclosure of diffusion and tap"),
 
-    # lvtn
+    # lvtn. Only Magic's technology file for sky130A has lvtn.3a, lvtn.3b and the grow, in its sections LVTN.
     "lvtn.width": (0.38, "lvtn.1a", "least lvtn width"),
     "lvtn.space": (0.38, "lvtn.2", "lvtn spacing"),
-    "lvtn.space_fet": (0.36, "lvtn.3a", "lvtn spacing to a gate that it does not cover"),
+    "lvtn.space_fet": (0.36, "lvtn.3a", "lvtn spacing to a gate that it does not cover, in Magic's deck"),
+    "lvtn.space_fet_sd": (0.415, "lvtn.3b", "lvtn spacing to a gate that it does not cover, in the source/drain direction, in Magic's deck"),
+    "lvtn.enclose_gate": (0.18, "LVTN", "lvtn enclosure of an lvt gate, as Magic's GDS output grows LVTN around an lvt fet"),
 
     # li1
     "li1.width": (0.17, "li.1", "least li1 width"),

@@ -104,7 +104,8 @@ class Device:
     nodes: tuple             # drain, gate, source, bulk
     model: str
     length: str
-    width: float             # um
+    width: float             # um, of each finger
+    fingers: int = 1         # m
 
     @property
     def kind(self):
@@ -119,7 +120,7 @@ class Schematic:
 
 
 def read_schematic(path, cell):
-    """A cell's CDL: its pins and its M devices, each with W and L."""
+    """A cell's CDL: its pins and its M devices, each with W and L, and m if it has fingers."""
     body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}[ \t]([^\n]*)$(.*?)^\.ends", read(path))
     if not body:
         raise SpiceError(f"{path}: no .SUBCKT {cell}")
@@ -135,17 +136,22 @@ def read_schematic(path, cell):
             width = float(sizes["w"])
         except ValueError:
             raise SpiceError(f"{path}: {words[0]} has no readable W") from None
+        fingers = sizes.get("m", "1")
+        if not re.fullmatch(r"[0-9]+", fingers) or int(fingers) < 1:
+            raise SpiceError(f"{path}: {words[0]} has m={fingers}, which is no whole number of fingers")
         if words[0] in devices:
             raise SpiceError(f"{path}: {words[0]} is given twice")
-        devices[words[0]] = Device(words[0], tuple(words[1:5]), words[5], sizes["l"], width)
+        devices[words[0]] = Device(words[0], tuple(words[1:5]), words[5], sizes["l"], width, int(fingers))
     return Schematic(cell, tuple(body[1].split()), devices)
 
 
-def device(name, nodes, model, width, length):
-    """A CDL device as an X instance of the kit's subcircuit, W in um, with junction estimates."""
+def device(name, nodes, model, width, length, fingers=1):
+    """A CDL device as an X instance of the kit's subcircuit, W in um for each of its fingers, with junction
+    estimates for each finger."""
     area, perimeter = width * JUNCTION, 2 * (width + JUNCTION)
-    return (f"X{name} {' '.join(nodes)} {model} W={width:g} L={length} "
+    line = (f"X{name} {' '.join(nodes)} {model} W={width:g} L={length} "
             f"AD={area:.6g} AS={area:.6g} PD={perimeter:.6g} PS={perimeter:.6g}")
+    return f"{line} m={fingers}" if fingers > 1 else line
 
 
 def subckt(schematic, widths=None, name=None):
@@ -160,7 +166,7 @@ def subckt(schematic, widths=None, name=None):
         width = float(widths.get(each.name, each.width))
         if width < LEAST_WIDTH:
             raise SpiceError(f"{each.name}: W = {width:g} um is below the models' least width {LEAST_WIDTH} um")
-        lines.append(device(each.name, each.nodes, each.model, width, each.length))
+        lines.append(device(each.name, each.nodes, each.model, width, each.length, each.fingers))
     lines.append(f".ENDS {name}")
     return "\n".join(lines)
 

@@ -12,7 +12,7 @@ from itasc.placer import PlacementError
 INV, XOR, TAP = "itasc_inv_1", "itasc_dcvs_xor2_1", "itasc_tapvpwrvgnd_1"
 AO21, S2D = "itasc_dcvs_ao21_1", "itasc_s2d_1"
 NAMES = cells.NAMES
-SITES = {INV: 2, S2D: 10, XOR: 14, AO21: 13, TAP: 1}
+SITES = {INV: 2, S2D: 10, XOR: 15, AO21: 14, TAP: 1}
 EDITS = [None, ("poly.space", "0.25"), ("met1.rail_width", "0.52"), ("nwell.enclose_pdiff", "0.20")]
 
 
@@ -74,7 +74,7 @@ def test_cells_are_whole_sites_inside_their_boundary(made, edit):
 
 
 def test_committed_widths(committed):
-    assert {name: drawing.width for name, drawing in draw(committed).items()} == {INV: 960, S2D: 4800, XOR: 6720, AO21: 6240, TAP: 480}
+    assert {name: drawing.width for name, drawing in draw(committed).items()} == {INV: 960, S2D: 4800, XOR: 7200, AO21: 6720, TAP: 480}
 
 
 def test_inv_1_devices(committed):
@@ -166,11 +166,22 @@ def test_refusal_past_the_limit_names_the_cell(rules_with, name, edit):
         cells.draw(t, name)
 
 
-def test_xor2_keeps_its_npc_clear_of_the_diffusion_up_to_the_limit(rules_with):
-    # The bar contacts stay on track 3 while the output nfets rise with the poly margin.
-    assert cells.draw(template.make(rules_with("poly.space", "0.30")), XOR).width == 6720
-    with pytest.raises(PlacementError, match=rf"{XOR}: npc .*licon\.4"):
-        cells.draw(template.make(rules_with("poly.space", "0.305")), XOR)
+@pytest.mark.parametrize("name", [XOR, AO21])
+def test_the_side_contacts_npc_keeps_clear_of_the_widest_output_nfet(committed, tmp_path, name):
+    # MN6/MP2's gate is contacted on track 4 beside MN6, so MN6 may grow until the npc around that contact
+    # comes within licon.4 of its diffusion: 1155 nm is drawn and 1160 nm refused.
+    folder = tmp_path / "cells"
+    shutil.copytree(placer.CELLS, folder)
+    schematic = folder / f"{name}.cdl"
+    text = schematic.read_text()
+
+    def widen(width):
+        schematic.write_text(re.sub(r"^(MN6 .*) W=0\.74", rf"\g<1> W={width}", text, flags=re.M))
+        return cells.draw(committed, name, folder)
+
+    assert widen("1.155").width == SITES[name] * 480
+    with pytest.raises(PlacementError, match=rf"{name}: npc .*licon\.4"):
+        widen("1.16")
 
 
 def test_rail_width_sets_both_rails(rules_with):

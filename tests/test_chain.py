@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from itasc import chain, dcvs, flip, skew, spice
@@ -155,3 +157,68 @@ def test_a_netlist_without_the_s2d_fails(tmp_path):
 def test_a_chain_of_no_dcvs_cell_fails(tmp_path):
     with pytest.raises(chain.ChainError, match="none of"):
         chain.chain_bench(setup(tmp_path, netlist(tmp_path)), [chain.S2D])
+
+
+# drivers
+
+@pytest.fixture
+def silent(tmp_path, monkeypatch):
+    """A stand-in ngspice that writes no table, so a bench stops after writing its decks."""
+    spinit = tmp_path / "spinit"
+    spinit.write_text("* spinit\n")
+    monkeypatch.setattr(spice, "SPINIT", spinit)
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\nexit 0\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+CASES = Path(__file__).resolve().parent / "cases" / "sizing"
+
+
+def test_the_default_drivers_give_the_decks_of_before(tmp_path, silent):
+    with pytest.raises(flip.FlipError, match="no table"):
+        chain.chain_bench(setup(tmp_path, netlist(tmp_path)), [chain.XOR2, "itasc_dcvs_ao21_1", chain.S2D])
+    for driver in ("xor2", "s2d", "mirrored"):
+        deck = (tmp_path / "runs" / "chain" / driver / "deck.sp").read_text()
+        assert deck.replace(str(tmp_path), "TMP") == (CASES / f"chain_{driver}.sp").read_text()
+
+
+def test_an_ao21_driver_hands_its_carry_to_the_next_ao21s_carry(tmp_path, silent):
+    # only the ao21's netlist, as the chain needs neither the s2d's nor the xor2's here
+    path = tmp_path / "ao21.spice"
+    path.write_text(f".subckt {chain.AO21} {' '.join(AO21_PORTS)}\n.ends\n")
+    with pytest.raises(flip.FlipError, match="no table"):
+        chain.chain_bench(setup(tmp_path, path), [chain.AO21], drivers=[chain.AO21])
+    assert sorted(path.name for path in (tmp_path / "runs" / "chain").iterdir()) == ["ao21"]
+    lines = (tmp_path / "runs" / "chain" / "ao21" / "deck.sp").read_text().splitlines()
+    assert lines[0] == "DCVS chain at tt_025C_1v80, 1.8 V, 25 C, after ao21"
+    assert [line for line in lines if line.startswith("* l")] == [
+        "* l1: itasc_dcvs_ao21_1 after ao21: C rises, G = 0, P = 1",
+        "* l2: itasc_dcvs_ao21_1 after ao21: C falls, G = 0, P = 1"]
+    wired = instances(lines)
+    for tag, (first, last) in (("l1", (0, 1)), ("l2", (1, 0))):
+        driver, cell, following = wired[f"X{tag}_driver"], wired[f"X{tag}_cell"], wired[f"X{tag}_next"]
+        assert (driver["C"], driver["C_N"]) == (f"{tag}_a", f"{tag}_a_n")
+        for each in (driver, cell, following):
+            assert (each["G"], each["G_N"], each["P"], each["P_N"]) == ("0", f"{tag}_vpwr", f"{tag}_vpwr", "0")
+        assert (driver["X"], driver["X_N"]) == (cell["C"], cell["C_N"]) == (f"{tag}_in", f"{tag}_in_n")
+        assert (following["C"], following["C_N"]) == (cell["X"], cell["X_N"]) == (f"{tag}_x", f"{tag}_x_n")
+        assert f"V{tag}_a {tag}_a 0 {dcvs.source(first, last, VDD)}" in lines
+        assert f"V{tag}_a_n {tag}_a_n 0 {dcvs.source(1 - first, 1 - last, VDD)}" in lines
+
+
+def test_an_ao21_driver_feeds_only_the_pair_of_the_chain():
+    made = chain.links([chain.XOR2, chain.AO21], [chain.AO21])
+    assert [(each.cell, each.case.name) for each in made] == [
+        (chain.XOR2, "A rises, B = 0"), (chain.XOR2, "A rises, B = 1"),
+        (chain.XOR2, "A falls, B = 0"), (chain.XOR2, "A falls, B = 1"),
+        (chain.AO21, "C rises, G = 0, P = 1"), (chain.AO21, "C falls, G = 0, P = 1")]
+
+
+@pytest.mark.parametrize("drivers, message", [(["inverter"], "no chain driver inverter"),
+                                              ([], "needs its drivers"), ([chain.S2D, chain.S2D], "each named once")])
+def test_unknown_or_repeated_drivers_fail(drivers, message):
+    with pytest.raises(chain.ChainError, match=message):
+        chain.links([chain.XOR2], drivers)

@@ -286,3 +286,16 @@ def test_body_labels_leave_the_well_pins(committed, tmp_path, name):
     found = pins(text)
     assert "      LAYER nwell ;" in found["VPB"] and "      LAYER pwell ;" in found["VNB"]
     assert not [line for line in found["VPB"] + found["VNB"] if "LAYER li1" in line or "LAYER met1" in line]
+
+
+def test_a_fingered_gate_counts_every_finger(tmp_path):
+    # ANTENNAGATEAREA once counted a device with m=2 as one finger
+    cdl = tmp_path / "cell.cdl"
+    cdl.write_text(".SUBCKT cell A Y VGND VNB VPB VPWR\n*.PININFO A:I Y:O VGND:P VNB:P VPB:P VPWR:P\n"
+                   "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15\n"
+                   "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 m=2\n.ENDS cell\n")
+    _, _, gates = lef.read_cdl(cdl, "cell")
+    assert gates["A"] == pytest.approx(0.42 * 0.15 + 2 * 1.0 * 0.15)
+    cdl.write_text(cdl.read_text().replace("m=2", "m=two"))
+    with pytest.raises(lef.LefError, match="cell.cdl"):
+        lef.read_cdl(cdl, "cell")

@@ -7,6 +7,7 @@ import pytest
 
 from itasc import cells, pins, placer, record, template
 from itasc.placer import PlacementError
+from itasc.template import half
 
 ROOT = Path(__file__).resolve().parent.parent
 XOR2 = "itasc_dcvs_xor2_1"
@@ -45,10 +46,10 @@ def test_the_committed_placements_draw(copied):
 
 
 @pytest.mark.parametrize("path, message", [
-    ("[[14, 3], [13, 3]]", "point \\[14, 3\\] leaves the grid of 14 columns"),
-    ("[[13, 3], [13, 9]]", "point \\[13, 9\\] leaves the grid"),
+    ("[[15, 3], [14, 3]]", "point \\[15, 3\\] leaves the grid of 15 columns"),
+    ("[[14, 3], [14, 9]]", "point \\[14, 9\\] leaves the grid"),
     ("[[-1, 3], [0, 3]]", "point \\[-1, 3\\] leaves the grid"),
-    ("[[12, 3], [13, 4]]", "runs off the grid's lines"),
+    ("[[13, 3], [14, 4]]", "runs off the grid's lines"),
     ("[[12.5, 3]]", "is not \\[column, track\\]"),
     ("[]", "needs a path"),
 ])
@@ -59,35 +60,40 @@ def test_a_wire_off_the_grid_is_refused(copied, path, message):
 
 
 def test_a_wire_at_the_grid_edge_is_drawn(copied):
-    wire = '[[place.wire]]\nnet = "n2"\nlayer = "met1"\npath = [[13, 7], [13, 7]]\nvias = [[13, 7]]\n'
+    # the last column's p-row contact is MP2's VPWR, so a VPWR mcon at (6.96, 2.775) um
+    wire = '[[place.wire]]\nnet = "VPWR"\nlayer = "met1"\npath = [[14, 7], [14, 7]]\nvias = [[14, 7]]\n'
     drawing = copied(XOR2, append(wire))
-    assert (6335, 2660, 6625, 2890) in drawing.shapes["met1"]
+    assert (6815, 2660, 7105, 2890) in drawing.shapes["met1"]
 
 
 def test_a_met1_jumper_runs_at_least_width_and_widens_at_its_mcons(copied):
-    # n1 on track 3 (y = 1.295 um) from column 1 (x = 0.72 um) to column 12 (x = 6.0 um), mcons at both ends
+    # n1 on track 3 (y = 1.295 um) from its mcon in column 1 (x = 0.72 um) to column 9 (x = 4.56 um),
+    # then on track 5 (y = 2.035 um) to column 14 (x = 6.96 um) and down to its mcon on track 4
     met1 = copied(XOR2).shapes["met1"]
-    assert (650, 1225, 6070, 1365) in met1
+    assert (650, 1225, 4630, 1365) in met1
     assert (575, 1180, 865, 1410) in met1
-    assert (5855, 1180, 6145, 1410) in met1
+    assert (4490, 1965, 7030, 2105) in met1
+    assert (6890, 1595, 7030, 2105) in met1
+    assert (6845, 1520, 7075, 1810) in met1
 
 
 def test_a_vertical_jumpers_pad_lies_along_it(copied):
-    # n1's branch up column 8 (x = 4.08 um) to its mcon on track 5 (y = 2.035 um)
+    # n1's branch up column 10 (x = 5.04 um) from track 5 to its mcon on track 6 (y = 2.405 um)
     met1 = copied(XOR2).shapes["met1"]
-    assert (4010, 1225, 4150, 2105) in met1
-    assert (3965, 1890, 4195, 2180) in met1
+    assert (4970, 1965, 5110, 2475) in met1
+    assert (4925, 2260, 5155, 2550) in met1
 
 
 @pytest.mark.parametrize("edit, nets", [
-    # A_N along track 5 on to column 7, where A rises
-    (replace("path = [[1, 5], [5, 5]]", "path = [[1, 5], [7, 5]]"), {"A", "A_N"}),
+    # A_N along track 5 back to column 0, where A rises
+    (replace("path = [[1, 5], [5, 5]]", "path = [[0, 5], [5, 5]]"), {"A", "A_N"}),
     # X_N's strip over to X's column
-    (replace("path = [[10, 1], [10, 7]]", "path = [[10, 1], [10, 6], [11, 6]]"), {"X", "X_N"}),
+    (replace("path = [[12, 1], [12, 7]]", "path = [[12, 1], [12, 6], [13, 6]]"), {"X", "X_N"}),
     # n2 over the tree's a1 contact instead of above it
-    (replace("path = [[6, 1], [6, 3], [9, 3], [9, 4]]", "path = [[6, 1], [7, 1], [7, 3], [9, 3], [9, 4]]"), {"a1", "n2"}),
+    (replace("path = [[6, 1], [6, 4], [10, 4]]", "path = [[6, 1], [7, 1], [7, 4], [10, 4]]"), {"a1", "n2"}),
     # a met1 jumper onto the other jumper's track
-    (replace("path = [[2, 2], [7, 2]]\nvias = [[2, 2], [7, 2]]", "path = [[2, 2], [2, 1], [7, 1]]\nvias = [[2, 2], [7, 1]]"), {"a0", "a1"}),
+    (replace("path = [[2, 2], [7, 2], [7, 1]]\nvias = [[2, 2], [7, 2], [7, 1]]",
+             "path = [[2, 2], [2, 1], [7, 1]]\nvias = [[2, 2], [7, 1]]"), {"a0", "a1"}),
 ])
 def test_two_nets_that_cross_are_refused(copied, edit, nets):
     with pytest.raises(PlacementError, match=f"{XOR2}: nets") as caught:
@@ -97,7 +103,7 @@ def test_two_nets_that_cross_are_refused(copied, edit, nets):
 
 def test_a_wire_one_track_clear_of_another_net_is_drawn(copied):
     # the same n2 path with its vertical a column short of a1's contact
-    copied(XOR2, replace("path = [[6, 1], [6, 3], [9, 3], [9, 4]]", "path = [[6, 1], [6, 2], [6, 3], [9, 3], [9, 4]]"))
+    copied(XOR2, replace("path = [[6, 1], [6, 4], [10, 4]]", "path = [[6, 1], [6, 2], [6, 4], [10, 4]]"))
 
 
 def test_a_chain_whose_neighbours_share_no_net_is_refused(copied):
@@ -114,12 +120,12 @@ def test_a_chain_in_another_order_that_shares_its_nets_is_accepted():
 
 
 @pytest.mark.parametrize("cdl_edit, message", [
-    (replace("MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84", "MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0"),
-     "chain 4 .*one width"),
+    (replace("MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84", "MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0"),
+     "chain 2 .*one width"),
     (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.415"),
-     "chain 2 .*under the least drawn width"),
+     "chain 3 .*under the least drawn width"),
     (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=1.345"),
-     "chain 2 .*crosses the n-well's margin"),
+     "chain 3 .*crosses the n-well's margin"),
     (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=wide"),
      "MN7 has no readable W"),
     (replace(".SUBCKT itasc_dcvs_xor2_1", ".SUBCKT itasc_dcvs_xor2_2"), "no .SUBCKT itasc_dcvs_xor2_1"),
@@ -132,8 +138,8 @@ def test_a_schematic_the_chains_cant_use_is_refused(copied, cdl_edit, message):
 
 def test_the_widest_nfet_under_the_well_passes_the_well_check(copied):
     # n-diffusion may reach 1.575 um from 0.235 um. At 1.34 um the output nfet passes the well's margin
-    # and is refused one step later, because its top comes too close to the npc of the bar above it.
-    with pytest.raises(PlacementError, match="licon.4"):
+    # and is refused one step later, because its top runs into the poly bar above it.
+    with pytest.raises(PlacementError, match="bar 0 .*within 75 nm of a diffusion \\(poly.4\\)"):
         copied(XOR2, cdl_edit=replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74",
                                       "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=1.34"))
 
@@ -142,15 +148,15 @@ def test_the_widest_nfet_under_the_well_passes_the_well_check(copied):
     (lambda text: text[:text.index("[place]")], "no \\[place\\] table"),
     (lambda text: text + "\n[[place.chain]\nrow = 'n'\n", "not TOML"),
     (replace('start = "a0"', 'start = "a0"\nheight = 0.84'), "unknown key height in a chain"),
-    (replace("sites = 14", "sites = 14.0"), "sites, a whole number"),
+    (replace("sites = 15", "sites = 15.0"), "sites, a whole number"),
     (lambda text: "[place]\nsites = 14\nwire = 3\n", "wire must be a list of tables"),
     (replace('start = "a0"', 'start = "a9"'), "start a9 is no drain or source of MN0"),
     (replace("gate = 1\ntrack = 4", "gate = 8\ntrack = 4"), "no gate at boundary 8"),
     (replace("gate = 1\ntrack = 4\nreach = 0", "gate = 1\ntrack = 4\nreach = 3"), "reach must be a column beside boundary 1"),
-    (replace("gates = [9, 10]", "gates = [9, 11]"), "neighbouring gates"),
-    (replace("shared = [10, 12]", "shared = [9, 12]"), "shared boundary 9 needs an n and a p gate"),
-    (replace('layer = "met1"\npath = [[9, 4], [13, 4]]', 'layer = "met2"\npath = [[9, 4], [13, 4]]'), "layer must be li1 or met1"),
-    (replace("vias = [[9, 4], [13, 4]]", "vias = [[9, 4], [13, 3]]"), "via \\[13, 3\\] is not on the wire"),
+    (replace("gates = [10, 12]", "gates = [10, 13]"), "one or two apart"),
+    (replace("shared = [12, 14]", "shared = [9, 14]"), "shared boundary 9 needs an n and a p gate"),
+    (replace('layer = "met1"\npath = [[9, 3], [9, 2]]', 'layer = "met2"\npath = [[9, 3], [9, 2]]'), "layer must be li1 or met1"),
+    (replace("vias = [[1, 3], [14, 4]]", "vias = [[1, 3], [14, 3]]"), "via \\[14, 3\\] is not on the wire"),
 ])
 def test_a_garbled_placement_is_refused(copied, edit, message):
     with pytest.raises(PlacementError, match=message):
@@ -189,14 +195,14 @@ def test_every_complementary_pair_sits_on_one_track_one_site_apart():
     assert pairs == 8
 
 
-# access points and pair points of each committed LEF, as doc/cells.rst gives them
+# access points and pair points of each committed LEF, as `python -m itasc.pins` prints them
 ACCESS = {
     "itasc_inv_1": ({"A": 1, "Y": 7}, {}),
     "itasc_s2d_1": ({"A": 9, "X": 6, "X_N": 6}, {("X", "X_N"): 6}),
-    "itasc_dcvs_xor2_1": ({"A": 12, "A_N": 5, "B": 1, "B_N": 1, "X": 5, "X_N": 5},
-                          {("A", "A_N"): 1, ("B", "B_N"): 1, ("X_N", "X"): 5}),
-    "itasc_dcvs_ao21_1": ({"G": 1, "G_N": 1, "P": 1, "P_N": 1, "C": 2, "C_N": 1, "X": 5, "X_N": 5},
-                          {("P_N", "P"): 1, ("G", "G_N"): 1, ("C", "C_N"): 1, ("X_N", "X"): 5}),
+    "itasc_dcvs_xor2_1": ({"A": 10, "A_N": 5, "B": 1, "B_N": 1, "X": 6, "X_N": 6},
+                          {("A", "A_N"): 1, ("B", "B_N"): 1, ("X_N", "X"): 6}),
+    "itasc_dcvs_ao21_1": ({"G": 1, "G_N": 1, "P": 1, "P_N": 1, "C": 2, "C_N": 1, "X": 6, "X_N": 6},
+                          {("P_N", "P"): 1, ("G", "G_N"): 1, ("C", "C_N"): 1, ("X_N", "X"): 6}),
     "itasc_tapvpwrvgnd_1": ({}, {}),
 }
 
@@ -341,8 +347,8 @@ def test_poly_spacing_moves_the_xor2s_devices_in_from_the_rails(rules_with, copi
     for old, new in zip(boxes(before, "diff"), boxes(after, "diff")):
         assert (new[0], new[2], new[3] - new[1]) == (old[0], old[2], old[3] - old[1])
         moved.append(new[1] - old[1])
-    assert sorted(moved) == [-20, -20, 20, 20, 20, 20]
-    assert before.width == after.width == 6720
+    assert sorted(moved) == [-20, -20, -20, 20, 20, 20, 20]
+    assert before.width == after.width == 7200
 
 
 def test_licon_size_sets_every_licon_in_the_xor2(rules_with, copied):
@@ -462,3 +468,368 @@ def test_an_extent_limits_a_contacts_licons_to_its_tracks(copied):
 def test_a_garbled_extent_is_refused(copied, extent):
     with pytest.raises(PlacementError, match="extent"):
         copied(XOR2, replace('start = "a0"', f'start = "a0"\nextents = {extent}'))
+
+
+# Fingers from the CDL's m
+
+CASES = ROOT / "tests" / "cases" / "placer"
+MN0 = "MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.74 L=0.15"
+MP0 = "MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0 L=0.15"
+
+
+@pytest.fixture
+def case(tmp_path):
+    """Copy a case's CDL and placement file from tests/cases/placer into tmp_path, edit them, and draw it."""
+
+    def draw(name, edit=lambda text: text, cdl_edit=lambda text: text, t=None):
+        (tmp_path / f"{name}.cdl").write_text(cdl_edit((CASES / f"{name}.cdl").read_text()))
+        (tmp_path / f"{name}.toml").write_text(edit((CASES / f"{name}.toml").read_text()))
+        return placer.draw(t or template.make(), name, record.load(name, tmp_path), tmp_path)
+
+    return draw
+
+
+def fingers(device, count):
+    return replace(device, f"{device} m={count}")
+
+
+def in_row(box, row):
+    return (box[3] < template.make().nwell_y) == (row == "n")
+
+
+def channels(drawing, row):
+    """The gates drawn in a row, as boxes of poly over diffusion."""
+    poly = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in drawing.shapes["poly"]], [], "or")
+    diff = [gdstk.rectangle(b[:2], b[2:]) for b in drawing.shapes["diff"] if in_row(b, row)]
+    return sorted(tuple(round(v) for corner in p.bounding_box() for v in corner) for p in gdstk.boolean(poly, diff, "and"))
+
+
+def first_diffusion(drawing, row):
+    return min(b for b in drawing.shapes["diff"] if in_row(b, row))
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_a_devices_fingers_take_one_gate_and_one_site_each(case, count):
+    one = case("fingers")
+    drawing = case("fingers", cdl_edit=fingers(MP0, count))
+    assert len(channels(drawing, "p")) == count + 1     # and MP1's
+    assert channels(drawing, "n") == channels(one, "n")
+    before, after = first_diffusion(one, "p"), first_diffusion(drawing, "p")
+    assert (after[0], after[1], after[3]) == (before[0], before[1], before[3])
+    assert after[2] - before[2] == (count - 1) * 480
+
+
+def test_the_fingers_of_a_device_alternate_its_drain_and_source():
+    # VPWR |MP0| n1 |MP0| VPWR |MP1| n2 |MP1| VPWR, with m in either case
+    devices = placer.read_devices(CASES / "pullups.cdl", "pullups")
+    nets, gates = placer.chain_nets({"devices": ["MP0", "MP1"], "start": "VPWR"}, devices, "pull-ups")
+    assert nets == ["VPWR", "n1", "VPWR", "n2", "VPWR"]
+    assert gates == [devices["MP0"]] * 2 + [devices["MP1"]] * 2
+
+
+def test_a_chain_of_even_fingers_starts_on_the_net_that_it_ends_on():
+    # with no start given, MP0's two fingers must start on VPWR to reach MP1
+    devices = placer.read_devices(CASES / "pullups.cdl", "pullups")
+    nets, _ = placer.chain_nets({"devices": ["MP0", "MP1"]}, devices, "pull-ups")
+    assert nets == ["VPWR", "n1", "VPWR", "n2", "VPWR"]
+    with pytest.raises(PlacementError, match="MP1 does not continue the chain from n1"):
+        placer.chain_nets({"devices": ["MP0", "MP1"], "start": "n1"}, devices, "pull-ups")
+
+
+def test_a_finger_past_the_cells_last_site_is_refused(case):
+    # MN0 from column 0 may end on column 5 of 6
+    assert len(channels(case("fingers", cdl_edit=fingers(MN0, 5)), "n")) == 5
+    with pytest.raises(PlacementError, match="chain 0 .*columns 0 to 6, for 6 gates \\(MN0 m=6\\), leave the cell's 6 sites"):
+        case("fingers", cdl_edit=fingers(MN0, 6))
+
+
+def test_a_finger_onto_the_next_chain_is_refused(case):
+    # MP0 may end on column 3, beside MP1 from column 4
+    assert len(channels(case("fingers", cdl_edit=fingers(MP0, 3)), "p")) == 4
+    with pytest.raises(PlacementError, match="chain 2 .*columns 4 to 5, for 1 gate, overlap columns 0 to 4 of "
+                                             "fingers: chain 1 \\(p row\\), for 4 gates \\(MP0 m=4\\)"):
+        case("fingers", cdl_edit=fingers(MP0, 4))
+
+
+@pytest.mark.parametrize("mp0_left", [True, False])
+def test_chains_that_share_a_column_are_refused_in_either_order(case, mp0_left):
+    # MP0 and MP1 of one site each, side by side and then sharing their inner column
+    def columns(mp0, mp1):
+        def edit(text):
+            text = replace('column = 0\ndevices = ["MP0"]', f'column = {mp0}\ndevices = ["MP0"]')(text)
+            return replace("column = 4", f"column = {mp1}")(text)
+        return edit
+
+    case("fingers", columns(0, 2) if mp0_left else columns(2, 0))
+    with pytest.raises(PlacementError, match="chain 2 .*columns [01] to [12], for 1 gate, overlap columns [01] to [12] "
+                                             "of fingers: chain 1"):
+        case("fingers", columns(0, 1) if mp0_left else columns(1, 0))
+
+
+@pytest.mark.parametrize("value", ["0", "x", "-1", "2.5", ""])
+def test_a_garbled_m_is_refused_by_the_placer(case, value):
+    with pytest.raises(PlacementError, match=f"MP0 has m={re.escape(value)},"):
+        case("fingers", cdl_edit=replace(MP0, f"{MP0} m={value}"))
+
+
+# Bars over two boundaries
+
+AO21 = "itasc_dcvs_ao21_1"
+
+
+@pytest.mark.parametrize("name, bar, empty", [(XOR2, (4725, 1500, 5835, 1830), 11), (AO21, (4245, 1500, 5355, 1830), 10)])
+def test_a_bar_two_gates_apart_is_drawn_across_an_empty_boundary(copied, name, bar, empty):
+    # MP0's gate to MN7/MP3's on track 4 (y = 1.665 um), over a boundary with no gate in either row
+    drawing = copied(name)
+    assert bar in drawing.shapes["poly"]
+    x = empty * 480
+    assert not any(gate[0] < x < gate[2] for row in "np" for gate in channels(drawing, row))
+
+
+@pytest.mark.parametrize("name, column, boundary", [(XOR2, 11, 11), (AO21, 10, 10)])
+def test_a_bar_across_a_boundary_with_a_gate_is_refused(copied, name, column, boundary):
+    # MN7 one column to the left, so that its gate stands under the bar's middle boundary
+    moved = replace(f'column = {column}\ndevices = ["MN7"]', f'column = {column - 1}\ndevices = ["MN7"]')
+    with pytest.raises(PlacementError, match=f"{name}: bar 0 .*would cross the gate at boundary {boundary}$"):
+        copied(name, moved)
+
+
+@pytest.mark.parametrize("column", [2, 3])
+def test_a_bars_contact_may_sit_on_either_column_between_its_gates(case, column):
+    # gates 2 and 4, so the licon is on column 2 (x = 1.20 um) or 3 (x = 1.68 um)
+    drawing = case("bar", replace("column = 2\nnet", f"column = {column}\nnet"))
+    assert (885, 1500, 1995, 1830) in drawing.shapes["poly"]
+    x = 240 + column * 480
+    assert (x - 85, 1580, x + 85, 1750) in drawing.shapes["licon1"]
+
+
+@pytest.mark.parametrize("column", ["1", "4", '"2"'])
+def test_a_bars_contact_off_its_gates_is_refused(case, column):
+    with pytest.raises(PlacementError, match="bar 0 .*the bar's contact must sit on a column between its gates"):
+        case("bar", replace("column = 2\nnet", f"column = {column}\nnet"))
+
+
+def test_a_bar_keeps_poly_4_from_a_diffusion(copied):
+    # The xor2's bar starts 1.50 um up, so MN7 below it may reach 1.425 um from 0.235 um, a width of 1.19 um.
+    def mn7(width):
+        return replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", f"MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W={width}")
+
+    copied(XOR2, cdl_edit=mn7("1.19"))
+    with pytest.raises(PlacementError, match="bar 0 .*bar on track 4 comes within 75 nm of a diffusion \\(poly.4\\)"):
+        copied(XOR2, cdl_edit=mn7("1.195"))
+
+
+# Via pads
+
+def y_wire(vias):
+    """Y's met1 up column 1 of the fingers case from track 1 to track 3, with mcons at the given tracks."""
+    return append(f'[[place.wire]]\nnet = "Y"\nlayer = "met1"\npath = [[1, 1], [1, 3]]\n'
+                  f'vias = {[[1, j] for j in vias]}\n')
+
+
+def pads(drawing):
+    return sorted(box for box in drawing.shapes["met1"] if box[2] - box[0] == 230)
+
+
+def test_pads_of_mcons_on_neighbouring_tracks_are_merged(case):
+    # pads 0.29 um long at a 0.37 um pitch leave 80 nm, under the 0.14 um met1 spacing
+    assert pads(case("fingers", y_wire([1, 2]))) == [(605, 410, 835, 1070)]
+
+
+def test_pads_of_mcons_two_tracks_apart_stay_apart(case):
+    assert pads(case("fingers", y_wire([1, 3]))) == [(605, 410, 835, 700), (605, 1150, 835, 1440)]
+
+
+def test_pads_exactly_met1_spacing_apart_stay_apart(rules_with, case):
+    neighbours = y_wire([1, 2])
+    assert pads(case("fingers", neighbours, t=template.make(rules_with("met1.space", "0.08")))) == [
+        (605, 410, 835, 700), (605, 780, 835, 1070)]
+    assert pads(case("fingers", neighbours, t=template.make(rules_with("met1.space", "0.085")))) == [
+        (605, 410, 835, 1070)]
+
+
+def test_the_xor2s_doubled_mcons_have_one_pad_each(copied):
+    # a0's in column 0 on tracks 1 and 2, and a1's in column 7, where the pad of its run's end is wider
+    met1 = copied(XOR2).shapes["met1"]
+    assert (125, 410, 355, 1070) in met1
+    assert (3455, 410, 3745, 1040) in met1
+    assert not any(box in met1 for box in [(125, 410, 355, 700), (125, 780, 355, 1070), (3485, 410, 3715, 700),
+                                           (3455, 810, 3745, 1040)])
+
+
+# lvt chains under lvtn
+
+STACK = 'devices = ["MN0", "MN1"]'
+LONE = replace(STACK, 'devices = ["MN2"]')
+NFET, LVT = "sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_lvt "
+
+
+def chain(row, column, names, start):
+    return f'[[place.chain]]\nrow = "{row}"\ncolumn = {column}\ndevices = {names}\nstart = "{start}"\n'
+
+
+def lvtn_around(t, first, last, width=840):
+    """The lvtn that must be drawn over an n chain of the given width with gates at boundaries first to last.
+    The chain stands on half of lvtn.2 plus the enclosure, where that is above the row's own floor."""
+    grow, half_width = t["lvtn.enclose_gate"], t["poly.width"] // 2
+    floor = max(t.gate_bottom, half(t["lvtn.space"], t.rules.grid_nm) + grow)
+    return (first * t.site - half_width - grow, floor - grow,
+            last * t.site + half_width + grow, floor + width + grow)
+
+
+def gap_to(lvtn, gate):
+    """The x and y distances from an lvtn box to a gate, negative where they overlap."""
+    return max(lvtn[0] - gate[2], gate[0] - lvtn[2]), max(lvtn[1] - gate[3], gate[1] - lvtn[3])
+
+
+def test_an_lvt_stack_is_drawn_under_lvtn_around_its_gates(case):
+    # gates at 1.92 and 2.40 um, 0.15 um long and 0.84 um wide from 0.37 um, each enclosed by 0.18 um
+    t = template.make()
+    drawing = case("lvt")
+    assert drawing.shapes["lvtn"] == [lvtn_around(t, 4, 5)] == [(1665, 190, 2655, 1390)]
+    for gate in channels(drawing, "n"):
+        dx, dy = gap_to(drawing.shapes["lvtn"][0], gate)
+        assert dx < 0 and dy < 0
+    assert min(min(gate[0] - 1665, gate[1] - 190, 2655 - gate[2], 1390 - gate[3]) for gate in channels(drawing, "n")) == 180
+
+
+def test_the_same_stack_with_standard_nfets_has_no_lvtn(case):
+    # the same gates, 135 nm lower on the row's own floor
+    drawing = case("lvt", cdl_edit=lambda text: text.replace(LVT, NFET))
+    assert "lvtn" not in drawing.shapes
+    lowered = [(x0, y0 - 135, x1, y1 - 135) for x0, y0, x1, y1 in channels(case("lvt"), "n")]
+    assert channels(drawing, "n") == lowered
+
+
+def test_an_lvt_device_with_fingers_has_lvtn_over_each(case):
+    lvt = "MN2 Y C VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15"
+    drawing = case("lvt", LONE, replace(lvt, f"{lvt} m=3"))
+    assert len(channels(drawing, "n")) == 3
+    assert drawing.shapes["lvtn"] == [lvtn_around(template.make(), 4, 6)]
+
+
+@pytest.mark.parametrize("standard, lvt, line", [("MN1", "MN0", "MN1 m1 B VGND VNB "), ("MN0", "MN1", "MN0 Y A m1 VNB ")])
+def test_a_chain_of_lvt_and_standard_nfets_is_refused(case, standard, lvt, line):
+    with pytest.raises(PlacementError, match=f"chain 0 .*lvt devices {lvt} share a chain with {standard}"):
+        case("lvt", cdl_edit=replace(line + LVT, line + NFET))
+
+
+def test_an_lvt_pfet_is_refused(case):
+    lvt_pfet = replace("MP0 Y E VPWR VPB sky130_fd_pr__pfet_01v8 ", "MP0 Y E VPWR VPB sky130_fd_pr__pfet_01v8_lvt ")
+    with pytest.raises(PlacementError, match="chain 1 .*MP0 is a sky130_fd_pr__pfet_01v8_lvt, and only "
+                                             "sky130_fd_pr__nfet_01v8_lvt is drawn under lvtn"):
+        case("lvt", append(chain("p", 0, '["MP0"]', "VPWR")), lvt_pfet)
+
+
+def test_an_lvt_nfet_in_the_p_row_is_refused(case):
+    with pytest.raises(PlacementError, match="chain 1 .*lvt nfets must be in the n row"):
+        case("lvt", append(chain("p", 0, '["MN2"]', "VGND")))
+
+
+def test_lvtn_keeps_lvtn_1a_width(rules_with, case):
+    # MN2 alone: a 0.15 um gate with 0.18 um each side is 0.51 um
+    assert [b[2] - b[0] for b in case("lvt", LONE).shapes["lvtn"]] == [510]
+    assert [b[2] - b[0] for b in case("lvt", LONE, t=template.make(rules_with("lvtn.width", "0.51"))).shapes["lvtn"]] == [510]
+    (box,) = case("lvt", LONE, t=template.make(rules_with("lvtn.width", "0.52"))).shapes["lvtn"]
+    assert (box[0], box[2]) == (1665 - 5, 2175 + 5)
+
+
+def test_lvtn_boxes_nearer_than_lvtn_2_are_merged(rules_with, case):
+    # The stack's lvtn ends 0.45 um from that of MN2 in the next chain, with its gate at boundary 7. Both
+    # chains stand on half of the edited lvtn.2 plus 0.18 um, so their lvtn starts 225 nm and then 230 nm up.
+    both = append(chain("n", 6, '["MN2"]', "Y"))
+    t = template.make(rules_with("lvtn.space", "0.45"))
+    stack, lone = lvtn_around(t, 4, 5), lvtn_around(t, 7, 7)
+    assert lone[0] - stack[2] == 450 and stack[1] == lone[1] == 225
+    assert case("lvt", both, t=t).shapes["lvtn"] == [stack, lone]
+    t = template.make(rules_with("lvtn.space", "0.455"))
+    stack, lone = lvtn_around(t, 4, 5), lvtn_around(t, 7, 7)
+    assert stack[1] == 230
+    assert case("lvt", both, t=t).shapes["lvtn"] == [(stack[0], stack[1], lone[2], lone[3])]
+
+
+# lvtn spacing, one grid step short of each rule and exactly at it
+
+@pytest.mark.parametrize("column, gate", [(1, 2), (6, 7)])
+def test_a_standard_gate_beside_lvtn_keeps_lvtn_3b(rules_with, case, column, gate):
+    # MN3 in the next chain to the left of the stack and to the right, its gate 0.63 um from the lvtn
+    t = template.make()
+    x = gate * t.site
+    dx, dy = gap_to(lvtn_around(t, 4, 5), (x - 75, t.gate_bottom, x + 75, t.gate_bottom + 840))
+    assert dy < 0 and dx == 630
+    beside = append(chain("n", column, '["MN3"]', "Y"))
+    case("lvt", beside)
+    case("lvt", beside, t=template.make(rules_with("lvtn.space_fet_sd", "0.63")))
+    with pytest.raises(PlacementError, match=f"n gate at boundary {gate} in the source/drain direction "
+                                             f"\\(rule lvtn.space_fet_sd, lvtn.3b\\)"):
+        case("lvt", beside, t=template.make(rules_with("lvtn.space_fet_sd", "0.635")))
+
+
+@pytest.mark.parametrize("near, far, gate", [(1, 7, 2), (6, 0, 7)])
+def test_the_nearer_of_two_standard_gates_breaks_lvtn_3b(rules_with, case, near, far, gate):
+    # MN3 in the next chain on one side, 0.63 um from the lvtn, and MN4 a site further on the other, 1.11 um
+    both = append(chain("n", near, '["MN3"]', "Y") + chain("n", far, '["MN4"]', "Y"))
+    case("lvt", both, t=template.make(rules_with("lvtn.space_fet_sd", "0.63")))
+    with pytest.raises(PlacementError, match=f"n gate at boundary {gate} in the source/drain direction"):
+        case("lvt", both, t=template.make(rules_with("lvtn.space_fet_sd", "0.635")))
+
+
+@pytest.mark.parametrize("column, gate", [(3, 4), (4, 5), (5, 6), (2, 3)])
+def test_a_standard_gate_above_lvtn_keeps_lvtn_3a(rules_with, case, column, gate):
+    # MP0 over the stack's first and second gates, and diagonally right and left of it, 0.705 um above
+    t = template.make()
+    x = gate * t.site
+    dx, dy = gap_to(lvtn_around(t, 4, 5), (x - 75, t.gate_top - 1000, x + 75, t.gate_top))
+    assert dy == 705 and max(dx, dy) == 705
+    above = append(chain("p", column, '["MP0"]', "VPWR"))
+    case("lvt", above)
+    case("lvt", above, t=template.make(rules_with("lvtn.space_fet", "0.705")))
+    with pytest.raises(PlacementError, match=f"p gate at boundary {gate}, which it does not cover "
+                                             f"\\(rule lvtn.space_fet, lvtn.3a\\)"):
+        case("lvt", above, t=template.make(rules_with("lvtn.space_fet", "0.71")))
+
+
+def test_lvtn_over_a_standard_gate_is_refused(rules_with, case):
+    # The stack's lvtn and MN2's, 1.41 um apart, merge under a 1.5 um lvtn.2 and cover MN3 between them.
+    # That lvtn.2 raises an lvt chain to 0.93 um, so the lvt nfets are cut to 0.42 um to stay under the well.
+    t = template.make(rules_with("lvtn.space", "1.5"))
+    between = append(chain("n", 6, '["MN3"]', "Y") + chain("n", 8, '["MN2"]', "Y"))
+    wider = replace("sites = 10", "sites = 12")
+    narrow = lambda text: text.replace(LVT + "W=0.84", LVT + "W=0.42")
+    assert case("lvt", lambda text: between(wider(text)), narrow).shapes["lvtn"] == [(1665, 190, 2655, 970),
+                                                                                       (4065, 190, 4575, 970)]
+    with pytest.raises(PlacementError, match="n gate at boundary 7, which it does not cover \\(rule lvtn.space_fet, lvtn.3a\\)"):
+        case("lvt", lambda text: between(wider(text)), narrow, t=t)
+
+
+@pytest.mark.parametrize("column, side", [(0, "left"), (7, "right")])
+def test_lvtn_keeps_half_of_lvtn_2_from_the_cells_sides(rules_with, case, column, side):
+    # The stack's outer gate is 0.405 um from the side, so an enclosure of 0.215 um leaves exactly 0.19 um.
+    moved = replace("column = 3", f"column = {column}")
+    (box,) = case("lvt", moved, t=template.make(rules_with("lvtn.enclose_gate", "0.215"))).shapes["lvtn"]
+    assert (box[0] if side == "left" else 4800 - box[2]) == 190
+    with pytest.raises(PlacementError, match="within 190 nm of the cell's side.*\\(rule lvtn.space, lvtn.2\\)"):
+        case("lvt", moved, t=template.make(rules_with("lvtn.enclose_gate", "0.22")))
+
+
+def test_lvtn_keeps_half_of_lvtn_2_from_the_rows_edge(case):
+    # Once this failed: the lvtn ended 55 nm above the VGND edge, and sign-off's abutment found lvt cells
+    # in rows that share VGND 110 nm apart (lvtn.2). An lvt chain now stands 135 nm higher.
+    (box,) = case("lvt").shapes["lvtn"]
+    assert box[1] == 190
+    assert min(d[1] for d in case("lvt").shapes["diff"]) == 370
+    assert min(d[1] for d in case("lvt", cdl_edit=lambda text: text.replace(LVT, NFET)).shapes["diff"]) == 235
+
+
+def test_lvtn_one_step_inside_the_rows_edge_margin_is_refused(rules_with, case):
+    # The raised stack's lvtn is 0.99 um wide and exactly 1.20 um tall. A least lvtn width of 1.21 um grows
+    # it 5 nm up and down, to 185 nm from the VGND edge, where half of lvtn.2 is 190 nm.
+    (box,) = case("lvt", t=template.make(rules_with("lvtn.width", "1.2"))).shapes["lvtn"]
+    assert box == (1560, 190, 2760, 1390)
+    with pytest.raises(PlacementError, match="lvtn at \\(1555, 185, 2765, 1395\\) comes within 190 nm of the row's edge"):
+        case("lvt", t=template.make(rules_with("lvtn.width", "1.21")))
+
+
+def test_no_committed_cell_draws_lvtn(copied):
+    for name in SIGNAL_CELLS:
+        assert "lvtn" not in copied(name).shapes

@@ -1,4 +1,7 @@
+import dataclasses
 import os
+import re
+from pathlib import Path
 
 import pytest
 
@@ -57,3 +60,48 @@ def test_a_device_carries_junctions_of_its_width():
     line = spice.device("MN0", ("n1", "A", "a0", "VNB"), "sky130_fd_pr__nfet_01v8", 0.84, "0.15")
     assert line == ("XMN0 n1 A a0 VNB sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 "
                     "AD=0.252 AS=0.252 PD=2.28 PS=2.28")
+
+
+# m, the number of fingers
+
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
+LINE = "MN0 D G S B sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 m=2"
+
+
+def fingered(tmp_path, line=LINE):
+    path = tmp_path / "fingered.cdl"
+    path.write_text((CASES / "fingered.cdl").read_text().replace(LINE, line))
+    return spice.read_schematic(path, "fingered")
+
+
+@pytest.mark.parametrize("word, count", [("m=2", 2), ("M=3", 3), ("", 1), ("m=1", 1)])
+def test_m_is_read_in_either_case(tmp_path, word, count):
+    device = fingered(tmp_path, LINE.replace("m=2", word)).devices["MN0"]
+    assert (device.fingers, device.width) == (count, 0.84)
+
+
+@pytest.mark.parametrize("value", ["0", "x", "-1", "2.5", "", "1e1"])
+def test_a_garbled_m_is_refused(tmp_path, value):
+    with pytest.raises(spice.SpiceError, match=f"MN0 has m={re.escape(value)}, which is no whole number of fingers"):
+        fingered(tmp_path, LINE.replace("m=2", f"m={value}"))
+
+
+def test_the_subcircuit_carries_m(tmp_path):
+    text = spice.subckt(fingered(tmp_path))
+    assert "XMN0 D G S B sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 AD=0.252 AS=0.252 PD=2.28 PS=2.28 m=2" in text
+    assert " m=" not in spice.subckt(fingered(tmp_path, LINE.replace(" m=2", "")))
+
+
+def test_the_kits_subcircuit_takes_m_in_ngspice(tmp_path):
+    # Two fingers of the combined models' nfet draw exactly twice the current of one.
+    two = fingered(tmp_path)
+    one = dataclasses.replace(two, devices={"MN0": dataclasses.replace(two.devices["MN0"], fingers=1)})
+    deck = ["* one nfet of one finger and one of two, on at 1.8 V", f".lib {spice.MODELS} tt",
+            spice.subckt(one, name="one"), spice.subckt(two, name="two"),
+            "X1 d1 g 0 0 one", "X2 d2 g 0 0 two", "V1 d1 0 1.8", "V2 d2 0 1.8", "Vg g 0 1.8",
+            *spice.control("op", "print i(V1) i(V2)"), ".end", ""]
+    log = (spice.run(tmp_path / "run", "\n".join(deck)) / "ngspice.log").read_text()
+    currents = {name: -float(value) for name, value in re.findall(r"i\((v[12])\) = (\S+)", log)}
+    assert set(currents) == {"v1", "v2"}, log
+    assert currents["v1"] > 1e-4
+    assert currents["v2"] == pytest.approx(2 * currents["v1"], rel=1e-6)
