@@ -7,13 +7,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from itasc import lone
+
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 LIBERTY = FLOW_HOME / "platforms" / "sky130hs" / "lib" / "sky130_fd_sc_hs__tt_025C_1v80.lib"
 
-# An index point of that Liberty's slew axis (its slews are 20 to 80%, its delays at 50%), and the load
-# our benches hang on each DCVS output.
-SLEW = 17.35e-12             # s
-LOAD = 9.5e-15               # F
+# the lone bench's slew and load, so that both stand at one point
+SLEW, LOAD = lone.SLEW, lone.LOAD
 
 INVERTER = "sky130_fd_sc_hs__inv_1"
 INVERTER_PINS = ("A", "Y")

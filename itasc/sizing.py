@@ -576,6 +576,16 @@ def choose(rows, cell):
     return choose_s2d(rows) if cell == "s2d" else choose_dcvs(rows, cell)
 
 
+def csv_table(caption, header, rows):
+    """An RST csv-table, for the sweep's tables in the documents."""
+    def quoted(cells):
+        return ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells)
+
+    lines = [f".. csv-table:: {caption}", f"   :header: {quoted(header)}", ""]
+    lines += [f"   {quoted(row)}" for row in rows]
+    return "\n".join(lines)
+
+
 def grid_table(header, rows):
     """An RST grid table."""
     widths = [max(len(str(line[index])) for line in [header, *rows]) for index in range(len(header))]
@@ -609,16 +619,16 @@ def verdict(row, cell, chosen):
     return ", ".join(f"no {miss.figure}" if math.isinf(miss.share) else f"{miss.figure} over" for miss in found)
 
 
-def report(cell, rows):
-    """The cell's choice as a line, then the table of its points. Raises SizingError if none is eligible,
-    after the table is made."""
+def report(cell, rows, layout=grid_table):
+    """The cell's choice as a line, then the table of its points, laid out by layout (grid_table, or
+    csv_table with its caption bound). Raises SizingError if none is eligible, after the table is made."""
     header, names = TABLES[kind(cell)]
     try:
         chosen, problem = choose(rows, cell), None
     except SizingError as error:
         chosen, problem = None, error
-    table = grid_table([*header, "Verdict"],
-                       [[row.values[name] or "-" for name in names] + [verdict(row, cell, chosen)] for row in rows])
+    table = layout([*header, "Verdict"],
+                   [[row.values[name] or "-" for name in names] + [verdict(row, cell, chosen)] for row in rows])
     if problem:
         return str(problem), table, False
     fit = sum(not misses(row, cell) for row in rows)
@@ -724,6 +734,7 @@ def main(argv=None):
     parser.add_argument("--resume", action="store_true", help="keep the points already in OUT/CELL.csv")
     parser.add_argument("--list", action="store_true", help="print each cell's grid and stop")
     parser.add_argument("--choose", type=Path, metavar="FOLDER", help="choose from FOLDER/CELL.csv and stop")
+    parser.add_argument("--rst", type=Path, metavar="FILE", help="with --choose, write the tables to FILE as RST")
     args = parser.parse_args(argv)
     if len(set(args.cells)) != len(args.cells):
         parser.error("a cell is named twice")
@@ -738,17 +749,25 @@ def main(argv=None):
         return 0
 
     if args.choose:
-        good = True
+        good, document = True, [f".. Written by python3 -m itasc.sizing --choose {args.choose} --rst FILE from the "
+                                f"sweep's tables. Do not edit."]
         for cell in args.cells:
+            layout = grid_table
+            if args.rst:
+                layout = lambda header, rows, cell=cell: csv_table(f"Every point of the {cell} sweep", header, rows)
             try:
-                line, table, fits = report(cell, read_rows(args.choose / f"{cell}.csv", cell))
+                line, table, fits = report(cell, read_rows(args.choose / f"{cell}.csv", cell), layout)
             except SizingError as error:
                 line, table, fits = str(error), None, False
             sys.stdout.flush()
             print(line if fits else f"error: {line}", file=sys.stdout if fits else sys.stderr, flush=True)
             good = good and fits
-            if table:
+            if table and args.rst:
+                document += ["", f"Chosen: {line.split(': ', 1)[1]}" if fits else line, "", table]
+            elif table:
                 print(f"\n{table}\n", flush=True)
+        if args.rst and good:
+            args.rst.write_text("\n".join(document) + "\n")
         return 0 if good else 1
 
     out = args.out.resolve()

@@ -351,3 +351,9 @@ def test_the_grids_limits_hold():
             for name, (model, width) in point.edits.items():
                 assert sizing.LEAST_WIDTH <= width <= sizing.WIDEST["pfet" if name.startswith("MP") else "nfet"]
     assert math.isclose(sizing.NEAR, 0.03)
+
+
+def test_the_documents_table_quotes_every_cell():
+    table = sizing.csv_table("Every point", ["Point", "Verdict"], [[1, 'no "chain_ps"'], [2, "eligible"]])
+    assert table.splitlines() == ['.. csv-table:: Every point', '   :header: "Point", "Verdict"', "",
+                                  '   "1", "no ""chain_ps"""', '   "2", "eligible"']

@@ -25,6 +25,11 @@ the `chain` bench, which has no row and so is left out of `signoff run`, and the
 It takes about ten minutes and writes its output under `build/margin/`, from which `doc/margin.rst` takes
 its figures.
 
+`make sizing` sweeps the sizes of the xor2, the ao21 and the s2d on their extracted netlists (tree device,
+pull-ups and output inverters, or the s2d's stages), one point a core, and `build/venv/bin/python -m
+itasc.sizing --choose build/sizing` picks each cell's point from the sweep's tables. It is run on demand,
+not in CI, and takes about two hours on seven cores.
+
 ## Tools
 
 The build needs Python 3.11 or newer with `venv`, and the packages in `requirements.txt` (gdstk, numpy,
@@ -54,6 +59,9 @@ SIGNOFF OPEN. `.ci/run` prints that list and each step's time beside its budget.
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `itasc/margin.py` | the margin benches for sign-off: flip and quiescent current of the DCVS cells (`itasc/dcvs.py`), the s2d's skew (`itasc/skew.py`) and the in-context chain (`itasc/chain.py`) |
+| `itasc/lone.py` | the lone cell's worst delay, energy a transition and leakage, at the sky130hs Liberty's slew and load |
+| `itasc/sizing.py` | the sizing sweep on extracted cells and its choice rule (`make sizing`) |
+| `itasc/kitlib.py`, `itasc/resistance.py` | the kit's hs cells read from their Liberty, and the extracted resistance of a DCVS cell's connections |
 | `itasc/flip.py`, `itasc/spice.py` | crossings, settling and worst-of read from ngspice's tables, and the decks' models, netlists and runs |
 | `benches/` | schematic studies run on demand outside CI: the pull-up sweeps of the DCVS cells and the s2d's skew sweep, on the same measuring code |
 | `tests/` | pytest, with planted faults for sign-off in `tests/faults/` |
