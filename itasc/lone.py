@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from itasc import dcvs, flip, spice
+from itasc import dcvs, flip, skew, spice
 
 # The first slew index point of the sky130_fd_sc_hs Liberty, whose slew thresholds are 20 and 80%.
 SLEW = 17.35e-12             # s, 20 to 80%
@@ -178,6 +178,26 @@ def lone_bench(setup, names, out=print, jobs=None, check_step=None):
         out(f"{short}_lone_ps = {flip.ps(result.delay[1])}")
         out(f"note: {short} most energy in {result.energy_worst[0]}, {fj(result.energy_worst[1])} fJ")
         out(f"{short}_fj = {fj(result.energy)}")
+    return results
+
+
+def s2d_bench(setup, names, out=print):
+    """The slowest output of each named s2d over both edges of A, driven by a ramp of the same slew into
+    the same load as the DCVS cells' lone arcs, as CELL_lone_ps without the itasc_ prefix."""
+    cells = [(name, skew.check_ports(spice.cell_ports(setup, name), name)) for name in names]
+    folder = setup.folder / "lone" / "s2d"
+    title = f"s2d lone delay of {', '.join(names)} at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
+    spice.run(folder, skew.deck(title, setup.lines, cells, setup.vdd, length=RAMP, load=f"{LOAD * 1e15:g}f"))
+
+    results = {}
+    for index, name in enumerate(names, 1):
+        timings = skew.table_timings(folder / skew.table(index), index, setup.vdd, f"{name} at {setup.corner}")
+        slowest = max(((f"{edge}, output {pin}", delay) for edge, timing in timings.items()
+                       for pin, delay in (("X", timing.delay_x), ("X_N", timing.delay_x_n))), key=lambda item: item[1])
+        short = name.removeprefix("itasc_")
+        out(f"note: {short} slowest lone output {slowest[0]}")
+        out(f"{short}_lone_ps = {flip.ps(slowest[1])}")
+        results[name] = slowest
     return results
 
 

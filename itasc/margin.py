@@ -63,7 +63,8 @@ def quiescent_bench(setup, names, out=print):
 
 
 BENCHES = {"flip": flip_bench, "quiescent": quiescent_bench, "chain": chain.chain_bench,
-           "skew": skew.skew_bench, "lone": lone.lone_bench, "leakage": lone.leakage_bench}
+           "skew": skew.skew_bench, "lone": lone.lone_bench, "lone_s2d": lone.s2d_bench,
+           "leakage": lone.leakage_bench}
 
 
 def main(argv=None):

@@ -64,9 +64,9 @@ def table_vectors(index):
     return [f"v({node(pin, index, edge)})" for edge in EDGES for pin in ("A", "X", "X_N")]
 
 
-def ramp(rises, vdd, hold):
+def ramp(rises, vdd, hold, length=RAMP):
     first, last = (0, vdd) if rises else (vdd, 0)
-    return f"PWL(0 {first:g} {hold:g} {first:g} {hold + RAMP:g} {last:g})"
+    return f"PWL(0 {first:g} {hold:g} {first:g} {hold + length:g} {last:g})"
 
 
 def measures(index, vdd):
@@ -84,13 +84,14 @@ def measures(index, vdd):
     return lines
 
 
-def deck(title, lines, cells, vdd, hold=HOLD, after=AFTER, step=STEP, quiescent=False, measured=False):
+def deck(title, lines, cells, vdd, hold=HOLD, after=AFTER, step=STEP, quiescent=False, measured=False,
+         length=RAMP, load=LOAD):
     """A deck that loads the models and cells through lines and runs two copies of each of cells, given
-    as (subcircuit, pins in order) and numbered from 1: one with A rising, one with A falling, 5 fF on
-    each output. Copy i's table is s<i>.txt; with quiescent the operating point's supply currents go into
+    as (subcircuit, pins in order) and numbered from 1: one with A rising, one with A falling, each ramp
+    length long (0 to 100%) and load on each output (by default 50 ps and 5 fF). Copy i's table is s<i>.txt; with quiescent the operating point's supply currents go into
     quiescent.txt, and with measured the meas statements' results into meas.txt."""
     body = [title, *lines]
-    body += [f"Va{edge.tag} a{edge.tag} 0 {ramp(edge.rises, vdd, hold)}" for edge in EDGES]
+    body += [f"Va{edge.tag} a{edge.tag} 0 {ramp(edge.rises, vdd, hold, length)}" for edge in EDGES]
     for index, (subckt, ports) in enumerate(cells, 1):
         ports = check_ports(ports, subckt)
         for edge in EDGES:
@@ -98,8 +99,8 @@ def deck(title, lines, cells, vdd, hold=HOLD, after=AFTER, step=STEP, quiescent=
             x, x_n = node("X", index, edge), node("X_N", index, edge)
             body += [f"Vpwr{tag} {node('VPWR', index, edge)} 0 {vdd:g}",
                      f"X{tag} {' '.join(node(pin, index, edge) for pin in ports)} {subckt}",
-                     f"Cx{tag} {x} 0 {LOAD}",
-                     f"Cxn{tag} {x_n} 0 {LOAD}"]
+                     f"Cx{tag} {x} 0 {load}",
+                     f"Cxn{tag} {x_n} 0 {load}"]
 
     commands = []
     if quiescent:

@@ -400,3 +400,23 @@ def test_a_cell_outside_the_dcvs_table_fails(bench):
     code, out, err = bench.run("lone", "itasc_s2d_1")
     assert code == 1 and "no cell itasc_s2d_1" in err
     no_figure(out)
+
+
+# the s2d at the lone arcs' slew and load
+
+@pytest.mark.parametrize("slower", ["X", "X_N"])
+def test_the_s2d_takes_its_slower_output_on_a_ramp_and_load_of_the_lone_arcs(tmp_path, monkeypatch, slower):
+    from itasc import skew
+    decks = []
+    monkeypatch.setattr(spice, "cell_ports", lambda setup, name: skew.PINS)
+    monkeypatch.setattr(spice, "run", lambda folder, deck: decks.append(deck) or folder)
+    fast, slow = 100e-12, 130e-12
+    timing = skew.Timing(slow, fast, 0, 0) if slower == "X" else skew.Timing(fast, slow, 0, 0)
+    monkeypatch.setattr(skew, "table_timings", lambda *args: {"A rises": skew.Timing(fast, fast, 0, 0),
+                                                               "A falls": timing})
+    setup = spice.Setup("tt", 1.8, 25, (), (), tmp_path)
+    found = lone.s2d_bench(setup, ["itasc_s2d_1"], out=lambda line: None)
+    assert found["itasc_s2d_1"] == (f"A falls, output {slower}", slow)
+    lines = decks[0].splitlines()
+    assert f"Var ar 0 PWL(0 0 {dcvs.HOLD:g} 0 {dcvs.HOLD + lone.RAMP:g} 1.8)" in lines
+    assert "Cx1r x1r 0 9.5f" in lines and "Cxn1f xn1f 0 9.5f" in lines
