@@ -53,24 +53,24 @@ second rail, and the s2d is set beside a ``sky130_fd_sc_hs__buf_1`` with an inve
      - X = A, X_N = !A
      - 10
      - 8
-     - 5.80
-     - first stage and pass gate 0.42, outputs n 1.10, p 0.96
+     - 5.88
+     - first stage n 0.52, p 0.84, pass gate 0.42, outputs n 0.84, p 1.00
      - buf_1 and inv_1
      - 4 + 3
    * - itasc_dcvs_xor2_1
      - X = A ^ B
      - 15
      - 12
-     - 9.88
-     - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
+     - 9.04
+     - lvt tree 0.84, pull-ups 0.64, outputs n 0.52, p 0.84
      - xor2_1 and inv_1
      - 8 + 3
    * - itasc_dcvs_ao21_1
      - X = G | (P & C)
      - 14
      - 12
-     - 9.88
-     - tree 0.84, pull-ups 0.84, outputs n 0.74, p 0.84
+     - 9.04
+     - lvt tree 0.84, pull-ups 0.84, outputs n 0.52, p 0.64
      - a21o_1 and inv_1
      - 7 + 3
 
@@ -155,22 +155,27 @@ passes one more stage, gave 43 to 65 ps of skew at tt.
      - Terminals (drain, gate, source), W
      - Role
    * - MN0, MP0
-     - ab A VGND, ab A VPWR, 0.42 um each
-     - first stage, the least size
+     - ab A VGND 0.52 um, ab A VPWR 0.84 um
+     - first stage
    * - MN1, MP1
      - c VPWR A, c VGND A, 0.42 um each
      - pass gate, always on
    * - MN2, MP2
-     - X ab VGND 1.10 um, X ab VPWR 0.96 um
+     - X ab VGND 0.84 um, X ab VPWR 1.00 um
      - output inverter for X
    * - MN3, MP3
-     - X_N c VGND 1.10 um, X_N c VPWR 0.96 um
+     - X_N c VGND 0.84 um, X_N c VPWR 1.00 um
      - output inverter for X_N
 
-Each output inverter is 2.06 um of gate, 2.45 times the first stage's 0.84 um, within 10% of e. The
-output nfets stop at 1.10 um because their gates are contacted on track 4, and an nfet wider than that
-comes within 0.19 um of the contact (licon.14) once a poly spacing of 0.30 um moves the devices in from the
-rails. The output pfets stay at one finger, within the p row.
+The sizes come from the sizing sweep on the extracted cell (``doc/margin.rst``, Sizing), which took the
+least worst delay among the points whose skew stays within 30 ps at tt and at ss. The first stage is no
+longer the least size, and each output inverter is 1.84 um of gate, 1.35 times the first stage's 1.36 um
+rather than e. The s2d drives two DCVS inputs, a few femtofarads, and at such a load a smaller step from
+the first stage to the outputs is faster. The earlier sizes (first stage and pass gate 0.42 um, output
+nfets 1.10 and pfets 0.96 um, within 10% of e) came from the schematic sweep below, and on the extracted
+cell their skew was 30.78 ps at tt and 48.28 ps at ss. The output nfets can
+grow to 1.15 um in this layout, where the npc around the gate contacts on track 4 reaches licon.4, and
+the output pfets stay at one finger, within the p row.
 
 The stick diagram is below. The output inverters take columns 0 to 3, with X and X_N side by side in
 columns 1 and 2, and the first stage takes columns 4 and 5. The pass gate's nfet gate must reach VPWR and
@@ -206,12 +211,12 @@ are side by side in columns 1 and 2 on tracks 1 to 5 and 7, as ``itasc/pins.py``
 Skew
 ~~~~
 
-The sizes come from a sweep of the pass gate (0.42, 0.55 and 0.7 um for each device) and of the output
+The earlier sizes came from a sweep of the pass gate (0.42, 0.55 and 0.7 um for each device) and of the output
 inverters (nfets of 1.0 to 1.10 um, pfets of 0.92 to 1.0 um, within 10% of e times the first stage) on the
 schematic, with junction estimates on every device, a 50 ps ramp on A and 5 fF on each output. The skew is
 the time between the 50% crossings of X and X_N, worst over both edges of A. The figures come from
 ``build/venv/bin/python benches/s2d_skew_sweep.py --cross-check``, run on 2026-12-19 with ngspice 45 and
-the kit's combined models. The least worst skew is at the sizes above.
+the kit's combined models. The least worst skew was at the earlier sizes.
 
 .. list-table::
    :header-rows: 1
@@ -267,8 +272,11 @@ itasc_dcvs_xor2_1
 
 The xor2 is a cross-coupled pfet pair (MP0, MP1) over one shared tree of six nfets, with an output
 inverter on each side of the pair. Node n1 falls when A ^ B is true and drives X through MN6 and MP2, and
-n2 falls when it is false and drives X_N through MN7 and MP3. Every tree nfet is 0.84 um, the output nfets
-are 0.74 um, and the pull-ups and output pfets are 0.84 um (see `Pull-up width`_).
+n2 falls when it is false and drives X_N through MN7 and MP3. Every tree nfet is an 0.84 um
+``nfet_01v8_lvt``, the pull-ups are 0.64 um, the output nfets 0.52 um and the output pfets 0.84 um, as the
+sizing sweep on the extracted cell chose them (``doc/margin.rst``, Sizing). The lvt tree is drawn under
+lvtn and stands 135 nm higher than a standard chain, so that its lvtn keeps half of lvtn.2 from the row's
+edge.
 
 .. list-table::
    :header-rows: 1
@@ -386,7 +394,7 @@ whose via1 pad would come closer than 0.14 um to met1 in the cell.
 Size
 ~~~~
 
-The xor2 is 15 sites (7.20 um) wide with 12 devices and 9.88 um of gate width, as built by
+The xor2 is 15 sites (7.20 um) wide with 12 devices and 9.04 um of gate width, as built by
 ``python -m itasc.build`` and counted from the drawn poly over diffusion in ``tests/test_placer.py``. The
 nearest cell of the kit, ``sky130_fd_sc_hs__xor2_1``, is 8 sites in the sky130hs platform's LEF and gives
 one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
@@ -479,7 +487,9 @@ itasc_dcvs_ao21_1
 The ao21 is built like the xor2, with its own two trees. The true tree pulls n1 down through MN0 when G is
 high or through MN1 and MN2 in series when P and C are both high, and the complement tree pulls n2 down
 through MN3 in series with MN4 or MN5 in parallel, that is when G is low and P or C is low. The pull-ups
-and output inverters are those of the xor2, and so are the sizes.
+and output inverters are those of the xor2. The sizing sweep on the extracted cell chose its own sizes
+(``doc/margin.rst``, Sizing): an lvt tree of 0.84 um, under lvtn, 0.84 um pull-ups, 0.52 um output nfets
+and 0.64 um output pfets.
 
 .. list-table::
    :header-rows: 1

@@ -279,21 +279,32 @@ Third review: the drawn central cells against outside runs
      - High
      - Sizing is judged on the extracted cell, over tree device, pull-ups and output inverters, for
        delay, energy, flip and quiescent current.
-     - Not run yet (``plan:sizing:pullups``). The benches it will use, ``flip``, ``quiescent``, ``skew``
-       and ``chain`` in ``itasc/margin.py``, are built, and their figures for today's sizes are in
-       ``doc/margin.rst``.
+     - ``make sizing`` (``itasc/sizing.py``) swept 90 points of the xor2 and of the ao21 and 180 of the
+       s2d on their extracted netlists, on 2026-12-20 (run Z1 in ``doc/margin.rst``, every point in its
+       table). The xor2 and the ao21 took lvt trees, and their in-context delays at tt fell from 213.42
+       to 172.87 ps and from 135.43 to 117.34 ps, at 20% and 13% less energy. ``tests/test_sizing.py``
+       holds the choice at each limit and in both orders, and ``tests/test_lone_crosscheck.py``
+       measures the lone bench again with meas statements.
    * - DR20, pull-ups and output pfets sized together
      - In the xor2 and the ao21 each pull-up shares a p-row chain with an output pfet, and the placer
        gives a chain one width, so the sweep's best point stops the build.
      - High
      - Separate chains for the two, fingers from the CDL's ``m``, and lvt trees under lvtn.
-     - Not built yet (``plan:placer:sizing``).
+     - The pull-ups stand in their own p-row chain in both cells (``doc/cells.rst``), a device takes
+       its fingers from ``m``, and an lvt chain is drawn under lvtn, 135 nm higher so that its lvtn
+       keeps half of lvtn.2 from the row's edge. Sign-off's drc, abutment and lvs passed on the chosen
+       sizes and on the sweep's corners (all widths at their least and at their greatest, either tree).
+       ``tests/test_placer.py`` moves the geometry by ``m`` and by an lvt tree, and refuses lvtn one
+       grid step short of lvtn.3a, lvtn.3b, the cell's side and the row's edge.
    * - DR21, the widened pull-up can't be drawn
      - The extracted xor2 fails 600 ps at -40 C only with pull-ups of about 2 um (svt tree) or 2.4 um
        (lvt), wider than a pfet finger, so a schematic-only patch stops the build.
      - High
      - The patch edits the schematic and the placement file, with the pull-ups as fingers.
-     - Not built yet (``plan:fault:xor2_wide_pullup``, after ``plan:placer:sizing``).
+     - ``tests/faults/xor2_wide_pullup.patch`` widens the chosen xor2's pull-ups to three fingers of
+       0.76 um in its CDL and placement file. Sign-off's ``faults`` check found it caught by
+       ``spec:flip_xor2`` at 720.36 ps (-40 C) and 1205.95 ps (125 C), and
+       ``tests/test_faults.py`` builds the patched cell and counts its six pull-up gates.
    * - DR22, the kit's sf corner is not the tree's worst
      - In the combined models the corner named sf runs fast nfets and slow pfets. Today's xor2 flips in
        473 ps at fs against 346 ps at sf.
@@ -322,13 +333,20 @@ Third review: the drawn central cells against outside runs
        pull-ups took it to 1202 ps.
      - High
      - The sweep chooses on the in-context delay of the chain bench and reports the lone arc beside it.
-     - The ``chain`` bench is built (``doc/margin.rst``). The sweep that chooses on it is not run yet
-       (``plan:sizing:pullups``).
+     - The sweep chose on the chain bench's delay, the cell driven by and driving its own kind, and
+       gives the lone arc beside it (``doc/margin.rst``). The two pointed different ways in the sweep,
+       as the review found. The xor2's least lone arc (270.16 ps) came with 1.0 um output nfets and
+       0.64 um output pfets and took 200.04 ps in context, while its least in-context delay (169.54 ps)
+       came with 0.52 um nfets and 1.0 um pfets and a lone arc of 300.52 ps.
    * - DR26, the C-only netlist hides contact and wire resistance
      - With wire resistance the xor2 took 322 against 267 ps at tt, and the ao21 278 against 244 ps,
        most of it in the supply contacts and the tree's jumpered inner nodes.
      - High
      - The locked specification sets ``parasitics = "rc"``, and the tree's sources and jumper ends take
        as many contacts as they hold.
-     - The lock is copied, and sign-off's pex passes on the five cells with resistance. The contacts
-       are not drawn yet (``plan:placer:sizing``).
+     - The lock is copied, and sign-off's pex passes on the five cells with resistance. Each jumper
+       takes a second mcon at one end where the next track is free, and each tree source as many
+       licons as its diffusion holds. The sweep's table gives the extracted resistance of each
+       connection (a0 and a1 270 to 276 ohms, a tree source to VGND 160 to 185 ohms). A second mcon on a
+       tree source needs met1 where the jumpers run, and is not drawn
+       (``plan:placer:tree_source_mcons``).

@@ -13,6 +13,7 @@ INV, XOR, TAP = "itasc_inv_1", "itasc_dcvs_xor2_1", "itasc_tapvpwrvgnd_1"
 AO21, S2D = "itasc_dcvs_ao21_1", "itasc_s2d_1"
 NAMES = cells.NAMES
 SITES = {INV: 2, S2D: 10, XOR: 15, AO21: 14, TAP: 1}
+LVT_CHAINS = {XOR: 2, AO21: 1}    # n-row chains of nfet_01v8_lvt
 EDITS = [None, ("poly.space", "0.25"), ("met1.rail_width", "0.52"), ("nwell.enclose_pdiff", "0.20")]
 
 
@@ -48,6 +49,10 @@ def edit_id(edit):
 
 def contains(outer, inner):
     return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+def overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 # Cell frame
@@ -96,10 +101,20 @@ def test_poly_space_moves_the_devices(rules_with, committed, name):
     assert highest(after.shapes["poly"]) == highest(before.shapes["poly"]) - 20 == 3205
     assert lowest(after.shapes["diff"]) == 255 and highest(after.shapes["diff"]) == 3075
 
-    # n-diffusions rise and p-diffusions fall, each keeping its size
-    moved = [(x0, y0 + 20, x1, y1 + 20) if y1 < t.nwell_y else (x0, y0 - 20, x1, y1 - 20)
-             for x0, y0, x1, y1 in before.shapes["diff"]]
-    assert sorted(after.shapes["diff"]) == sorted(moved)
+    # Standard n-diffusions rise and p-diffusions fall, each keeping its size. An lvt chain stays at
+    # 0.37 um, half of lvtn.2 plus the lvtn enclosure, which is still above the row's floor of 0.255 um.
+    def under_lvtn(box):
+        return any(overlap(lvtn, box) for lvtn in before.shapes.get("lvtn", []))
+
+    def shifted(box):
+        x0, y0, x1, y1 = box
+        if under_lvtn(box):
+            return box
+        return (x0, y0 + 20, x1, y1 + 20) if y1 < t.nwell_y else (x0, y0 - 20, x1, y1 - 20)
+
+    assert sorted(after.shapes["diff"]) == sorted(shifted(box) for box in before.shapes["diff"])
+    assert [box[1] for box in after.shapes["diff"] if under_lvtn(box)] == [370] * LVT_CHAINS.get(name, 0)
+    assert after.shapes.get("lvtn") == before.shapes.get("lvtn")
     assert after.width == before.width == SITES[name] * 480
 
 
@@ -176,7 +191,7 @@ def test_the_side_contacts_npc_keeps_clear_of_the_widest_output_nfet(committed, 
     text = schematic.read_text()
 
     def widen(width):
-        schematic.write_text(re.sub(r"^(MN6 .*) W=0\.74", rf"\g<1> W={width}", text, flags=re.M))
+        schematic.write_text(with_width("MN6", width)(text))
         return cells.draw(committed, name, folder)
 
     assert widen("1.155").width == SITES[name] * 480

@@ -38,6 +38,15 @@ def append(extra):
     return lambda text: text + "\n" + extra
 
 
+def with_width(device, width):
+    """Set the W of one device's line, whatever it is now."""
+    def edit(text):
+        edited, count = re.subn(rf"(?m)^({device}\s.*\bW=)\S+", rf"\g<1>{width}", text)
+        assert count == 1, device
+        return edited
+    return edit
+
+
 # The placer's refusals
 
 def test_the_committed_placements_draw(copied):
@@ -119,15 +128,15 @@ def test_a_chain_in_another_order_that_shares_its_nets_is_accepted():
     assert nets == ["VGND", "a1", "n1", "a0"]
 
 
+# MP0 is set one grid step wider than MP1, its neighbour in the xor2's pull-up chain
+PULLUP = placer.read_devices(ROOT / "cells" / f"{XOR2}.cdl", XOR2)["MP1"].width
+
+
 @pytest.mark.parametrize("cdl_edit, message", [
-    (replace("MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84", "MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.0"),
-     "chain 2 .*one width"),
-    (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.415"),
-     "chain 3 .*under the least drawn width"),
-    (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=1.345"),
-     "chain 3 .*crosses the n-well's margin"),
-    (replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=wide"),
-     "MN7 has no readable W"),
+    (with_width("MP0", f"{(PULLUP + 5) / 1000:.3f}"), f"chain 2 .*one width, not \\[{PULLUP}, {PULLUP + 5}\\] nm"),
+    (with_width("MN7", "0.415"), "chain 3 .*under the least drawn width"),
+    (with_width("MN7", "1.345"), "chain 3 .*crosses the n-well's margin"),
+    (with_width("MN7", "wide"), "MN7 has no readable W"),
     (replace(".SUBCKT itasc_dcvs_xor2_1", ".SUBCKT itasc_dcvs_xor2_2"), "no .SUBCKT itasc_dcvs_xor2_1"),
     (replace("MN6 X n1 VGND VNB", "MN8 X n1 VGND VNB"), "no device MN6"),
 ])
@@ -140,8 +149,7 @@ def test_the_widest_nfet_under_the_well_passes_the_well_check(copied):
     # n-diffusion may reach 1.575 um from 0.235 um. At 1.34 um the output nfet passes the well's margin
     # and is refused one step later, because its top runs into the poly bar above it.
     with pytest.raises(PlacementError, match="bar 0 .*within 75 nm of a diffusion \\(poly.4\\)"):
-        copied(XOR2, cdl_edit=replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74",
-                                      "MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=1.34"))
+        copied(XOR2, cdl_edit=with_width("MN7", "1.34"))
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -342,12 +350,15 @@ def test_poly_spacing_moves_the_xor2s_devices_in_from_the_rails(rules_with, copi
     before = copied(XOR2)
     after = copied(XOR2, t=template.make(rules_with("poly.space", "0.25")))
 
-    # The poly margin grows by 20 nm, so every n-diffusion rises and every p-diffusion falls by 20 nm.
+    # The poly margin grows by 20 nm, so the output nfets rise and the three p-diffusions fall by 20 nm.
+    # The two lvt trees stay at 0.37 um, where lvtn.2 and the lvtn enclosure hold them above either floor.
     moved = []
     for old, new in zip(boxes(before, "diff"), boxes(after, "diff")):
         assert (new[0], new[2], new[3] - new[1]) == (old[0], old[2], old[3] - old[1])
         moved.append(new[1] - old[1])
-    assert sorted(moved) == [-20, -20, -20, 20, 20, 20, 20]
+    assert sorted(moved) == [-20, -20, -20, 0, 0, 20, 20]
+    trees = [new[1] for old, new in zip(boxes(before, "diff"), boxes(after, "diff")) if new == old]
+    assert trees == [370, 370]
     assert before.width == after.width == 7200
 
 
@@ -421,11 +432,11 @@ def gates(drawing):
 
 
 def test_the_xor2_draws_the_devices_of_its_schematic(copied):
-    # Read from cells/itasc_dcvs_xor2_1.cdl: six tree nfets of 0.84 um, two output nfets of 0.74 um,
-    # two pull-ups and two output pfets of 0.84 um.
+    # Read from cells/itasc_dcvs_xor2_1.cdl: six tree nfets of 0.84 um, two output nfets of 0.52 um,
+    # two pull-ups of 0.64 um and two output pfets of 0.84 um.
     widths = gates(copied(XOR2))
-    assert len(widths) == 12
-    assert sum(widths) == 6 * 840 + 2 * 740 + 4 * 840 == 9880
+    assert widths == sorted([840] * 6 + [520] * 2 + [640] * 2 + [840] * 2)
+    assert sum(widths) == 6 * 840 + 2 * 520 + 2 * 640 + 2 * 840 == 9040
 
 
 @pytest.mark.parametrize("name, widths", [("itasc_inv_1", [740, 1000]), ("itasc_tapvpwrvgnd_1", [])])
@@ -435,18 +446,19 @@ def test_the_inverter_and_the_tap_draw_their_devices(name, widths):
 
 
 def test_the_ao21_draws_the_devices_of_its_schematic(copied):
-    # Read from cells/itasc_dcvs_ao21_1.cdl: the same sizes as the xor2's, in two trees of three.
+    # Read from cells/itasc_dcvs_ao21_1.cdl: two trees of three nfets of 0.84 um, pull-ups of 0.84 um,
+    # output nfets of 0.52 um and output pfets of 0.64 um.
     widths = gates(copied("itasc_dcvs_ao21_1"))
-    assert widths == sorted([840] * 6 + [840] * 2 + [740] * 2 + [840] * 2)
-    assert sum(widths) == 9880
+    assert widths == sorted([840] * 6 + [840] * 2 + [520] * 2 + [640] * 2)
+    assert sum(widths) == 9040
 
 
 def test_the_s2d_draws_the_devices_of_its_schematic(copied):
-    # Read from cells/itasc_s2d_1.cdl: the first stage and the pass gate at 0.42 um, the output nfets at
-    # 1.10 um and the output pfets at 0.96 um.
+    # Read from cells/itasc_s2d_1.cdl: the first stage at 0.52 um (n) and 0.84 um (p), the pass gate at
+    # 0.42 um, the output nfets at 0.84 um and the output pfets at 1.0 um.
     widths = gates(copied("itasc_s2d_1"))
-    assert widths == [420] * 4 + [960] * 2 + [1100] * 2
-    assert sum(widths) == 5800
+    assert widths == [420] * 2 + [520] + [840] * 3 + [1000] * 2
+    assert sum(widths) == 5880
 
 
 # Contact extents
@@ -611,12 +623,9 @@ def test_a_bars_contact_off_its_gates_is_refused(case, column):
 
 def test_a_bar_keeps_poly_4_from_a_diffusion(copied):
     # The xor2's bar starts 1.50 um up, so MN7 below it may reach 1.425 um from 0.235 um, a width of 1.19 um.
-    def mn7(width):
-        return replace("MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.74", f"MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W={width}")
-
-    copied(XOR2, cdl_edit=mn7("1.19"))
+    copied(XOR2, cdl_edit=with_width("MN7", "1.19"))
     with pytest.raises(PlacementError, match="bar 0 .*bar on track 4 comes within 75 nm of a diffusion \\(poly.4\\)"):
-        copied(XOR2, cdl_edit=mn7("1.195"))
+        copied(XOR2, cdl_edit=with_width("MN7", "1.195"))
 
 
 # Via pads
@@ -830,6 +839,52 @@ def test_lvtn_one_step_inside_the_rows_edge_margin_is_refused(rules_with, case):
         case("lvt", t=template.make(rules_with("lvtn.width", "1.21")))
 
 
-def test_no_committed_cell_draws_lvtn(copied):
+def lvt_chains(name):
+    """The first and last gate of each n-row chain of lvt nfets in a committed cell, and its width."""
+    devices = placer.read_devices(ROOT / "cells" / f"{name}.cdl", name)
+    found = []
+    for chain in placer.read_place(ROOT / "cells" / f"{name}.toml")["chain"]:
+        chosen = [devices[device] for device in chain["devices"]]
+        if all(device.model == LVT.strip() for device in chosen):
+            assert chain["row"] == "n"
+            first = chain["column"] + 1
+            found.append((first, first + sum(device.fingers for device in chosen) - 1, chosen[0].width))
+    return found
+
+
+def test_each_committed_cell_draws_lvtn_exactly_over_its_lvt_chains(copied):
+    # The xor2's trees have gates at boundaries 1 to 3 and 5 to 7, and the ao21's one tree at 1 to 6, all
+    # 0.84 um wide from 0.37 um. Grown by 0.18 um, the xor2's two boxes stay 0.45 um apart, over lvtn.2.
+    t = template.make()
+    grow = t["lvtn.enclose_gate"]
+    expected = {name: [lvtn_around(t, *chain) for chain in lvt_chains(name)] for name in SIGNAL_CELLS}
+    assert {name for name in SIGNAL_CELLS if expected[name]} == {XOR2, AO21}
+    assert expected[XOR2] == [(225, 190, 1695, 1390), (2145, 190, 3615, 1390)]
+    assert expected[AO21] == [(225, 190, 3135, 1390)]
+
     for name in SIGNAL_CELLS:
-        assert "lvtn" not in copied(name).shapes
+        drawing = copied(name)
+        if not expected[name]:
+            assert "lvtn" not in drawing.shapes, name
+            continue
+        assert sorted(drawing.shapes["lvtn"]) == expected[name], name
+
+        # every lvt gate enclosed by lvtn.enclose_gate, exactly so at the chain's ends
+        chains = lvt_chains(name)
+        lvt = [gate for gate in channels(drawing, "n")
+               if any(first * t.site <= (gate[0] + gate[2]) // 2 <= last * t.site for first, last, _ in chains)]
+        assert len(lvt) == sum(last - first + 1 for first, last, _ in chains)
+        enclosed = []
+        for box in drawing.shapes["lvtn"]:
+            inside = [gate for gate in lvt if max(gap_to(box, gate)) < 0]
+            margins = [min(gate[0] - box[0], gate[1] - box[1], box[2] - gate[2], box[3] - gate[3]) for gate in inside]
+            assert inside and min(margins) == grow, (name, box)
+            enclosed += inside
+        assert sorted(enclosed) == lvt
+
+        # and no standard gate under or beside it
+        standard = [gate for row in "np" for gate in channels(drawing, row) if gate not in lvt]
+        for box in drawing.shapes["lvtn"]:
+            for gate in standard:
+                dx, dy = gap_to(box, gate)
+                assert max(dx, dy) >= t["lvtn.space_fet"] and (dy >= 0 or dx >= t["lvtn.space_fet_sd"]), (name, gate)
