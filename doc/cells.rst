@@ -264,8 +264,9 @@ only make X_N earlier (35.3 ps with a 0.55 um nfet), and the first stage can't g
 inverters leaving the band round e. The same run measured the chosen sizes again at a time step of 0.25 ps
 with ngspice's own meas statements, and no delay, skew or slew moved by more than 0.04 ps. The leakage at
 tt is 273 pA with A low and 282 pA with A high. These are schematic figures. The skew row is judged on
-the extracted cell by the skew bench, which gives 30.78 ps at tt and 48.28 ps at ss, both on a falling A
-(``doc/margin.rst``), so the stretch row is missed there.
+the extracted cell by the skew bench, which gave 30.78 ps at tt and 48.28 ps at ss at these sizes, both on
+a falling A, so they missed the stretch row. The sizes chosen on the extracted cell give 6.86 and
+10.12 ps (``doc/margin.rst``).
 
 itasc_dcvs_xor2_1
 -----------------

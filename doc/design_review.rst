@@ -30,12 +30,15 @@ First review
        binding flip limit is 600 ps, and 400 ps is a stretch row. A planted fault widens the xor2 pull-ups
        until the cell fails at both temperatures.
      - The ``flip`` bench (``python3 -m itasc.margin flip``) runs in every ``signoff run`` on the
-       extracted xor2 and ao21, and ``flip_xor2`` and ``flip_ao21`` pass at both temperatures (388.44 and
-       342.11 ps at 125 C, figures in ``doc/margin.rst``). Its tests are in ``tests/test_margin.py``,
+       extracted xor2 and ao21, and ``flip_xor2`` and ``flip_ao21`` pass at both temperatures with the
+       sizes of the sweep (394.69 and 338.60 ps at -40 C, their worse temperature, in run S2 of
+       ``doc/margin.rst``). Its tests are in ``tests/test_margin.py``,
        ``tests/test_dcvs.py`` and ``tests/test_flip.py``, and ``tests/test_flip_crosscheck.py`` compares its
        xor2 figure with meas at a quarter of the step. The xor3 and maj3 rows wait for their cells
-       (``itasc:spec:flip_xor3``, ``itasc:spec:flip_maj3``), and the sweep on the extracted cells and the
-       fault are not built yet (``plan:sizing:pullups``, ``plan:fault:xor2_wide_pullup``). The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, comes from
+       (``itasc:spec:flip_xor3``, ``itasc:spec:flip_maj3``). The sweep on the extracted cells chose 0.64 um
+       pull-ups for the xor2 and 0.84 um for the ao21, and the planted fault widens the xor2's to three
+       fingers of 0.76 um, which sign-off's ``faults`` check finds caught by ``spec:flip_xor2`` at both
+       temperatures (see DR19 and DR21). The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, came from
        schematic sweeps at -40 C and 125 C (``benches/pullup_sweep.py``, figures in ``doc/cells.rst``),
        whose measurement code in ``itasc/flip.py`` and ``itasc/dcvs.py`` is tested in ``tests/test_flip.py``
        and ``tests/test_dcvs.py``.
@@ -47,9 +50,9 @@ First review
      - The s2d's second path is an always-on transmission gate in place of the first inverter. On its
        schematic the worst skew is 26.4 ps, at ss on a falling A, from
        ``benches/s2d_skew_sweep.py --cross-check`` (figures in ``doc/cells.rst``). The ``skew`` bench runs
-       in every ``signoff run``, and on the extracted cell the skew is 30.78 ps at tt and 48.28 ps at ss,
-       so the stretch row is missed and listed (``own:spec:skew_s2d``) until the s2d is sized on its
-       extracted netlist (``plan:sizing:pullups``). Tests are in ``tests/test_skew.py`` and
+       in every ``signoff run``. On the extracted cell the skew was 30.78 ps at tt and 48.28 ps at ss, and
+       once the s2d's stages were sized on the extracted netlist (``make sizing``) it is 6.86 and
+       10.12 ps, so the stretch row is met (run S2 in ``doc/margin.rst``). Tests are in ``tests/test_skew.py`` and
        ``tests/test_skew_bench.py``. The ``chain`` bench drives each DCVS cell from the s2d
        (``tests/test_chain.py``, figures in ``doc/margin.rst``).
    * - DR3, logic check of the block within the CI budget
