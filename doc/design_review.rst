@@ -110,7 +110,8 @@ First review
      - Medium
      - Quiescent current is the DC operating point in each legal state.
      - The ``quiescent`` bench runs in every ``signoff run`` at the operating point of each legal state,
-       and ``quiescent_xor2`` and ``quiescent_ao21`` pass (9.173 and 9.084 nA at sf and 125 C). Tests are
+       and ``quiescent_xor2`` and ``quiescent_ao21`` pass (8.899 and 8.292 nA at sf and 125 C, run S2 in
+       ``doc/margin.rst``). Tests are
        in ``tests/test_margin.py``. The xor3 and maj3 rows wait for their cells.
    * - DR10, pair pins on adjacent tracks
      - Pair pins at one x on adjacent met1 tracks cannot both reach met2. The tracks are 0.37 um apart
@@ -314,8 +315,9 @@ Third review: the drawn central cells against outside runs
      - High
      - The locked specification adds ``fs_125C_1v62`` and a flip row at fs for each DCVS cell.
      - The lock is copied, and the ``flip`` bench runs at ``fs_125C_1v62`` as well. ``flip_xor2_fs`` and
-       ``flip_ao21_fs`` pass, with 505.71 and 438.80 ps at 125 C against 388.44 and 342.11 ps at sf
-       (``doc/margin.rst``). The xor3 and maj3 rows wait for their cells.
+       ``flip_ao21_fs`` pass, with 423.51 and 373.33 ps at 125 C against 378.32 and 310.95 ps at sf
+       (run S2 in ``doc/margin.rst``). The old sizes gave 505.71 and 438.80 ps at fs, and the lvt trees
+       that the sizing sweep chose closed most of the gap. The xor3 and maj3 rows wait for their cells.
    * - DR23, a sign flip in the n-well width check went unseen
      - A draw of 10 mutants over the placer, pins, LEF, record and template code left two survivors: the
        template's nwell.1 check had no case past its limit, and ``Device.name`` was never read.

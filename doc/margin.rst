@@ -5,36 +5,82 @@ A DCVS cell resolves its output pair by a fight: the nfet tree pulls one pair no
 cross-coupled pull-up on that node still holds it up. The margin benches measure how long that takes at
 the skewed corners, how much current a resolved cell still draws, how far apart the s2d's two outputs
 switch, and how a cell behaves when a real, skewed pair drives it. Every bench runs on the netlist that
-``signoff extract`` writes, with wire resistance, and every figure below is for the sizes drawn today
-(0.84 um trees and pull-ups, output inverters of n 0.74 and p 0.84 um, the s2d as in ``doc/cells.rst``).
+``signoff extract`` writes, with wire resistance. The pull-ups of the xor2 and the ao21 stand in their own
+p-row chain (commit ``17debbb``), and every figure below is for the sizes the sizing sweep chose on the
+extracted netlists (commit ``4ed55d5``, see Sizing) unless it names the old sizes. The chosen sizes are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 17 17
+
+   * - Cell
+     - Tree
+     - Pull-ups (um)
+     - Output nfets (um)
+     - Output pfets (um)
+   * - ``itasc_dcvs_xor2_1``
+     - ``nfet_01v8_lvt``, 0.84 um
+     - 0.64
+     - 0.52
+     - 0.84
+   * - ``itasc_dcvs_ao21_1``
+     - ``nfet_01v8_lvt``, 0.84 um
+     - 0.84
+     - 0.52
+     - 0.64
+
+The s2d has a first stage of n 0.52 and p 0.84 um, a pass gate of 0.42 um and output inverters of n 0.84
+and p 1.0 um (``doc/cells.rst``). The old sizes were svt trees of 0.84 um, 0.84 um pull-ups and output
+inverters of n 0.74 and p 0.84 um, and for the s2d 0.42 um in the first stage and the pass gate and output
+inverters of n 1.10 and p 0.96 um.
 
 The benches are command benches of ``python3 -m itasc.margin`` in ``signoff/itasc.toml``. Sign-off runs
 ``flip``, ``quiescent`` and ``skew`` in every ``signoff run``, at the corners and temperatures of their
 rows, and passes the models, the temperature and the extracted netlists in its environment. ``chain`` has
 no row, so ``signoff run`` leaves it out, and ``make margin`` runs it with ``signoff sim``. The same
 command runs a bench on its own at any process of the kit, for example
-``python3 -m itasc.margin quiescent itasc_dcvs_xor2_1 --process ff --vdd 1.62 --temp 125``.
+``python3 -m itasc.margin quiescent itasc_dcvs_xor2_1 --process ff --vdd 1.62 --temp 125``. The sizing
+sweep runs the same bench code on its own in this way, together with the ``lone`` and ``leakage``
+benches, and ``lone_s2d`` gives the s2d's delay at the lone bench's slew and load.
 
 Runs
 ----
 
-The figures come from two runs on 2026-12-20, both on the cells of commit ``23ad02f``, which later
-commits have not changed.
+The figures come from six runs on 2026-12-20. Z1 ran on the tree of commit ``17debbb``, whose CDLs
+still held the old sizes, and S2, M2 and C1 on the chosen sizes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 50 38
+   :widths: 8 50 42
 
    * - Run
      - Command
      - Figures
-   * - S1
-     - ``make signoff`` (``signoff run signoff/itasc.toml``) on the tree of commit ``23ad02f``
-     - flip at sf and fs, quiescent current at sf, the s2d's skew on the extracted cell
-   * - M1
-     - ``make margin`` with the code of commit ``2dbf1bf``
-     - all of S1 again (equal to the last digit), quiescent current at fs and ff, the s2d's skew on its
+   * - Z1
+     - ``make sizing SIZING="--workers 7 --out build/sizing"`` on the tree of commit ``17debbb``
+     - every point of the sizing sweep (``build/sizing/xor2.csv``, ``ao21.csv`` and ``s2d.csv``, and
+       ``doc/sizing_points.rst``), the old sizes among them (point 32 of the xor2 and of the ao21,
+       point 7 of the s2d)
+   * - S2
+     - ``make signoff`` (``signoff run signoff/itasc.toml``) on the tree of commit ``4ed55d5``
+     - flip at sf and fs, quiescent current at sf, the s2d's skew on the extracted cell, the planted
+       faults
+   * - M2
+     - ``make margin`` on the tree of commit ``4ed55d5``
+     - all of S2 again (equal to the last digit), quiescent current at fs and ff, the s2d's skew on its
        schematic, the chain at tt and ss
+   * - L1
+     - ``python3 -m itasc.margin lone``, ``lone_s2d`` and ``leakage`` with ``--process tt --vdd 1.8
+       --temp 25``, on the cells extracted from the trees of commits ``4ed55d5`` and ``17debbb``
+     - the lone delay, energy and leakage of the chosen and of the old sizes, and the s2d's lone delay
+   * - K1
+     - ``build/venv/bin/python -m itasc.kitlib``, which reads the sky130hs platform's tt Liberty
+     - the kit's ``xor2_1``, ``a21o_1`` and ``buf_1``, alone and followed by ``inv_1``, at the lone
+       bench's slew and load
+   * - C1
+     - ``build/venv/bin/python -m pytest -q -s tests/test_lone_crosscheck.py`` on the tree of commit
+       ``d13cc3c``
+     - the lone bench against ngspice's meas statements
 
 How the benches work
 --------------------
@@ -57,17 +103,18 @@ difference between their 50% crossings.
 
 **chain** places three cells in a link: a driver, the cell under test and a next cell of the same kind,
 whose outputs carry 5 fF. The driver is an extracted xor2 (A ramped, B held low, so X follows A), the s2d,
-or a mirrored 50 ps ramp pair, which stands for the lone cell. The cell under test goes through every
+or a mirrored 50 ps ramp pair, which stands for an ideal driver. The cell under test goes through every
 transition that flips it, and its pair drives the next cell's A (xor2) or C (ao21, with G low and P high,
-as in a carry chain). A pair counts as switched when its later rail crosses 50%, so the delay runs from the
-later input rail to the later output rail, and the delays of a chain's stages add up to the chain's. The
-bench prints the worst delay and the worst skew the cell hands on, for each driver.
+as in a carry chain). The sizing sweep also uses an ao21 as the driver (C ramped, G low, P high), which
+feeds only the cell's C, as a carry does. A pair counts as switched when its later rail crosses 50%, so
+the delay runs from the later input rail to the later output rail, and the delays of a chain's stages add
+up to the chain's. The bench prints the worst delay and the worst skew the cell hands on, for each driver.
 
 Flip
 ----
 
-Run S1. The limit is 600 ps at sf and at fs, at both temperatures, and the stretch row asks for 400 ps at
-sf.
+Runs S2 and M2. The limit is 600 ps at sf and at fs, at both temperatures, and the stretch row asks for
+400 ps at sf.
 
 .. list-table::
    :header-rows: 1
@@ -80,24 +127,30 @@ sf.
      - fs, 125 C (ps)
      - Worst transition at fs, 125 C
    * - ``itasc_dcvs_xor2_1``
-     - 368.33
-     - 388.44
-     - 420.36
-     - 505.71
-     - B falls, A = 1
+     - 394.69
+     - 378.32
+     - 379.68
+     - 423.51
+     - B rises, A = 1
    * - ``itasc_dcvs_ao21_1``
-     - 328.05
-     - 342.11
-     - 367.58
-     - 438.80
+     - 338.60
+     - 310.95
+     - 318.28
+     - 373.33
      - C rises, G = 0, P = 1
 
-Every binding row passes, and both cells meet the 400 ps stretch row at sf, the xor2 by 12 ps. At fs the
-nfets are slow and the pfets fast, so the tree loses more of its fight and the xor2 takes 30% longer than
-at sf (DR22). B switching is the xor2's slowest input at all four points, as the B devices stand at the
-foot of the tree below the A devices. The schematic sweep gave 255.2 ps for the xor2 at sf and
-125 C (``doc/cells.rst``), so the extracted cell is 52% slower, more than the 35% of the review's held-out
-run with a C-only netlist, as the resistance of the supply contacts and jumpers adds to it (DR26).
+Every binding row passes, and both cells meet the 400 ps stretch row at sf, the xor2 by only 5.31 ps and
+the ao21 by 61.40 ps. At sf both cells are now slower at -40 C than at 125 C. At fs the nfets are slow and
+the pfets fast, so at 125 C the tree loses more of its fight, and the xor2 takes 12% and the ao21 20%
+longer than at sf (DR22). At -40 C fs is the faster corner, by 4% for the xor2 and 6% for the ao21. B
+switching is the xor2's slowest input at all four points (B rises, A = 1), as the B devices stand at the
+foot of the tree below the A devices. The ao21 is slowest at sf with P falling (C = 1, G = 0) and at fs
+with C rising.
+
+There is no schematic figure at the chosen sizes. At the old sizes the schematic sweep gave 255.2 ps for
+the xor2 at sf and 125 C (``doc/cells.rst``), and the extracted cell on the new layout 390.16 ps (Z1,
+point 32), 53% slower. That is more than the 35% of the review's held-out run with a C-only netlist, as
+the resistance of the supply contacts and jumpers adds to it (DR26).
 
 Quiescent current
 -----------------
@@ -116,65 +169,70 @@ The row binds at sf, at both temperatures, to 100 nA. The fs and ff figures are 
      - ff, -40 C (nA)
      - ff, 125 C (nA)
    * - ``itasc_dcvs_xor2_1``
-     - 0.01243
-     - 9.173
-     - 0.0303
-     - 119.4
-     - 0.0379
-     - 159.5
+     - 0.01305
+     - 8.899
+     - 0.02876
+     - 101.5
+     - 0.03144
+     - 124.8
    * - ``itasc_dcvs_ao21_1``
-     - 0.01125
-     - 9.084
-     - 0.02925
-     - 119.3
-     - 0.03673
-     - 159.4
+     - 0.01167
+     - 8.292
+     - 0.0276
+     - 101.5
+     - 0.03007
+     - 124.2
 
-The sf figures are from S1 and the others from M1. The ff figures are at 1.62 V, the voltage of the
-margin rows, with the combined models' ff section loaded as sign-off loads the others. Both rows pass at
-sf. At 125 C the current is the off pfets' subthreshold leakage, which is why it grows from sf through fs
-to ff with the pfet's speed and is nearly the same in both cells. Our own setup loads the models as
-sign-off does: run at sf and 125 C on 2026-12-20, it gave the xor2's flip as 388.44 ps, the figure of S1.
+The sf figures are from S2 and M2, which agree, and the others from M2. The ff figures are at 1.62 V, the
+voltage of the margin rows, with the combined models' ff section loaded as sign-off loads the others. Both
+rows pass at sf. At 125 C the current is the off pfets' subthreshold leakage, which is why it grows from sf
+through fs to ff with the pfet's speed. It is nearly the same in both cells, whose off pfets (one pull-up
+and one output pfet) add up to 1.48 um in each. Note that ``make margin`` judges each row at every corner
+it runs, so its output lists the quiescent rows as missed at fs (101.5 nA) and the xor2's stretch flip
+row as missed there (423.51 ps). Sign-off judges those rows only at sf.
 
 The s2d's skew
 --------------
 
-Extracted figures from S1, schematic figures from M1 (``signoff sim ... skew --schematic``, whose
-netlist has no junction areas) and from the schematic sweep in ``doc/cells.rst``, which adds junction
-estimates. Delays run from A at 50% to each output at 50%.
+Extracted figures from S2 and M2, schematic figures from M2 (``signoff sim ... skew --schematic``, whose
+netlist has no junction areas), and the old sizes from the sweep. Delays run from A at 50% to each output
+at 50%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 30 22 22 26
 
    * - Netlist
      - tt, 25 C, 1.80 V (ps)
      - ss, 100 C, 1.60 V (ps)
      - Worst edge
    * - extracted, RC
+     - 6.86
+     - 10.12
+     - A rises at both
+   * - schematic, no junctions
+     - 7.18
+     - 7.22
+     - A rises at tt, A falls at ss
+   * - extracted, RC, old sizes (Z1, point 7)
      - 30.78
      - 48.28
      - A falls at both
-   * - schematic, no junctions
-     - 17.19
-     - 23.92
-     - A rises at tt, A falls at ss
-   * - schematic with junctions (sweep)
-     - 19.1
-     - 26.4
-     - A falls at ss
 
-On the extracted cell the A-to-X and A-to-X_N delays are 109.17 and 85.30 ps with A rising and 129.25
-and 98.47 ps with A falling at tt, and 154.46 and 136.28, 185.72 and 137.45 ps at ss. X, behind the
-first stage, is always the later output. The gap is widest on a falling A, where the first stage's output
-rises through its 0.42 um pfet. The stretch row (30 ps) is missed at both corners
-and stands in ``signoff/pending`` as ``own:spec:skew_s2d`` until the s2d is sized on its extracted
-netlist.
+On the extracted cell the A-to-X and A-to-X_N delays are 97.78 and 90.92 ps with A rising and 92.21 and
+92.40 ps with A falling at tt, and 133.73 and 143.85, 126.29 and 129.18 ps at ss. Neither output is always
+the later one now. X is later on a rising A at tt, and X_N on a rising A at ss and on a falling A at both
+corners. At the old sizes the skew was worst on a falling A, where the first stage's output rises through
+its pfet to drive X, and that pfet was 0.42 um. The chosen first stage has an 0.84 um pfet. The stretch row
+(30 ps) is met at both corners, and its row in ``signoff/pending`` was removed with the new sizes. With
+junction estimates, the schematic sweep in ``doc/cells.rst`` gave 19.1 ps at tt and 26.4 ps at ss for the
+old sizes.
 
 Chain
 -----
 
-Run M1. Each figure is the worst over the cell's transitions that flip it.
+Run M2. Each figure is the worst over the cell's transitions that flip it, and the last column sets the
+delay against the same cell after mirrored ramps.
 
 .. list-table::
    :header-rows: 1
@@ -185,92 +243,385 @@ Run M1. Each figure is the worst over the cell's transitions that flip it.
      - Skew into the cell (ps)
      - Delay (ps)
      - Skew handed on (ps)
-     - Delay against the lone cell
+     - Delay against mirrored ramps
    * - xor2, tt
      - xor2
-     - 68.5
-     - 212.70
-     - 105.50
-     - -26%
+     - 86.43
+     - 172.87
+     - 141.61
+     - -35%
    * - xor2, tt
      - s2d
-     - 43.0
-     - 293.71
-     - 116.19
-     - +3%
+     - 11.77
+     - 271.09
+     - 156.98
+     - +1%
    * - xor2, tt
-     - mirrored ramps (lone cell)
+     - mirrored ramps
      - 0
-     - 286.31
-     - 116.52
+     - 267.53
+     - 156.75
      -
    * - ao21, tt
      - xor2
-     - 68.4
-     - 176.05
-     - 101.14
-     - -27%
+     - 87.07
+     - 124.16
+     - 101.72
+     - -40%
    * - ao21, tt
      - s2d
-     - 43.2
-     - 249.35
-     - 108.05
-     - +4%
+     - 12.26
+     - 213.01
+     - 99.54
+     - +2%
    * - ao21, tt
-     - mirrored ramps (lone cell)
+     - mirrored ramps
      - 0
-     - 240.51
-     - 108.23
+     - 207.93
+     - 99.42
      -
    * - xor2, ss 100 C
      - xor2
-     - 99.9
-     - 376.49
-     - 159.18
-     - -23%
+     - 129.71
+     - 263.16
+     - 209.11
+     - -35%
    * - xor2, ss 100 C
      - s2d
-     - 62.4
-     - 504.13
-     - 173.09
-     - +3%
+     - 17.95
+     - 400.56
+     - 231.99
+     - -1%
    * - xor2, ss 100 C
-     - mirrored ramps (lone cell)
+     - mirrored ramps
      - 0
-     - 489.94
-     - 173.73
+     - 405.85
+     - 234.45
      -
    * - ao21, ss 100 C
      - xor2
-     - 100.2
-     - 313.72
-     - 154.59
-     - -24%
+     - 130.62
+     - 200.02
+     - 143.47
+     - -40%
    * - ao21, ss 100 C
      - s2d
-     - 62.6
-     - 424.92
-     - 163.52
-     - +3%
+     - 17.89
+     - 327.61
+     - 148.08
+     - -1%
    * - ao21, ss 100 C
-     - mirrored ramps (lone cell)
+     - mirrored ramps
      - 0
-     - 412.42
-     - 164.39
+     - 330.85
+     - 147.83
      -
 
 The skews into the cell come from the bench's notes, which ``make margin`` keeps beside the figures.
-Every DCVS output pair leaves its cell 100 to 175 ps skewed. The rising rail comes first, because the
+Every DCVS output pair leaves its cell 99 to 235 ps skewed. The rising rail comes first, because the
 falling pair node is pulled down by the tree and its inverter then drives the output up, while the other
-node rises only through a pull-up. A one-off read of the ss run's tables, not kept, found the rising rail
-first in all 36 links driven by the xor2 or the s2d, and found the s2d's X later whichever way it moved.
+node rises only through a pull-up. A read of M2's ss tables (``build/signoff/itasc.sim.chain``) found the
+rising rail first at the output of all 36 links driven by the xor2 or the s2d, and in the pair that each
+of those drivers handed in.
 
 A DCVS tree is switched by the rising rail of its input, so after an xor2 the cell starts well before the
-later, falling rail reaches 50%, and by our measure it is about a quarter faster than the lone cell. After
-the s2d, whose pair is 43 ps apart at tt, the cell is 3 to 4% slower than the lone cell. The review (DR8)
-found an xor2 after an xor2 33% slower in a schematic run, and we have not found out which reference it
-measured from. Our figures add up along a chain, and the block's extracted run is still where the effect
-of skew on the adder is measured.
+later, falling rail reaches 50%, and by our measure it is 35 to 40% faster than after mirrored ramps. After
+the s2d, whose pair is 12 to 18 ps apart, the cell is within 2.4% of its delay after mirrored ramps, 1 to
+2% slower at tt and 1% faster at ss. The review (DR8) found an xor2 after an xor2 33% slower in a
+schematic run, and we have not found out which reference it measured from. Our figures add up along a
+chain, and the block's extracted run is still where the effect of skew on the adder is measured.
+
+The sizing sweep's in-context figure for the ao21 is after an ao21 driving its C, as a carry does, and is
+117.34 ps at tt (Z1, point 73). In M2 an xor2 drives any of the ao21's input pairs, and the ao21 takes
+124.16 ps. For the xor2 both runs drive it from an xor2 and give 172.87 ps.
+
+Sizing
+------
+
+The first sizes came from schematic sweeps (``doc/cells.rst``), and the extracted cells were much slower
+than their schematics (DR19). The sizing sweep chooses the sizes on the extracted netlists instead.
+``make sizing`` runs ``python3 -m itasc.sizing`` over a grid of each cell's widths, one point a core, each
+worker in its own copy of the project. For each point the sweep writes the widths (and for the tree, the
+model) into the cell's CDL, rebuilds the cell and extracts it with ``signoff extract``. It then checks that
+the extracted fets add up to the CDL's width for each model, which catches a device drawn with the wrong
+model, and runs the benches on the netlist through our own setup, which loads the models as sign-off
+does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Cell
+     - Devices
+     - Grid
+   * - xor2, ao21
+     - tree, MN0 to MN5
+     - ``nfet_01v8`` (svt) or ``nfet_01v8_lvt``, 0.84 um
+   * - xor2, ao21
+     - pull-ups, MP0 and MP1
+     - 0.42, 0.52, 0.64, 0.84 and 1.0 um
+   * - xor2, ao21
+     - output nfets, MN6 and MN7
+     - 0.52, 0.74 and 1.0 um
+   * - xor2, ao21
+     - output pfets, MP2 and MP3
+     - 0.64, 0.84 and 1.0 um
+   * - s2d
+     - first stage, MN0 and MP0
+     - n/p 0.42/0.42, 0.42/0.64, 0.42/0.84, 0.52/0.84 and 0.52/1.0 um
+   * - s2d
+     - pass gate, MN1 and MP1
+     - 0.42, 0.52 and 0.64 um, both devices alike
+   * - s2d
+     - output nfets, MN2 and MN3
+     - 0.84, 1.10 and 1.15 um
+   * - s2d
+     - output pfets, MP2 and MP3
+     - 0.74, 0.84, 0.96 and 1.0 um
+
+That makes 90 points for each DCVS cell and 180 for the s2d. Both output inverters of a cell always take
+the same sizes. The s2d's output nfets stop at 1.15 um, where the npc round its gate contacts reaches
+licon.4. Each point gives these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 24 56
+
+   * - Figure
+     - Corner
+     - How
+   * - In-context delay
+     - tt, 1.8 V, 25 C
+     - The chain bench with the cell driven by and driving its own kind: an xor2 after an xor2, into the
+       next xor2's A, and an ao21 after an ao21 whose X pair drives its C (G = 0, P = 1), into the next
+       ao21's C, which is the carry path.
+   * - Lone delay
+     - tt
+     - The ``lone`` bench, with mirrored ramps of 17.35 ps (20 to 80%, the first slew index of the
+       ``sky130_fd_sc_hs`` Liberty) and 9.5 fF on each output. The worst time from the input pair's
+       crossing to an output's last 50% crossing, over every arc and both outputs.
+   * - Energy
+     - tt
+     - VDD times the charge drawn from VPWR from the ramp's start to the run's end, less the charge
+       that the rising output's load keeps, in the lone bench's run. Mean over the arcs.
+   * - Leakage
+     - tt
+     - The ``leakage`` bench, supply power at the operating point. Mean over the legal input states.
+   * - Flip
+     - sf and fs, 1.62 V, -40 and 125 C
+     - The flip bench.
+   * - Quiescent current
+     - sf, 1.62 V, 125 C
+     - The quiescent bench.
+   * - Skew and delay (s2d)
+     - tt, and ss at 1.60 V and 100 C
+     - The skew bench, its worst skew and its worst delay from A to either output.
+
+The CSVs also give each DCVS point's extracted resistance (the ``r_*_ohm`` columns), from
+``itasc/resistance.py``.
+
+A DCVS point is eligible when each of its four flips is at most 480 ps, 80% of the row's limit, and its
+quiescent current at sf is at most 50 nA. Of the eligible points, those within 3% of the least in-context
+delay are close enough, and the one of least energy among them is chosen. An s2d point is eligible when
+its skew is at most 30 ps at tt and at ss, the stretch row's limit, and the chosen one has the least worst
+delay at tt. ``python3 -m itasc.sizing --choose build/sizing`` prints each choice and the table of points.
+
+Chosen points
+~~~~~~~~~~~~~
+
+Run Z1. Of the 90 points 50 of the xor2 and 80 of the ao21 were eligible, and 51 of the s2d's 180. The
+least eligible in-context delay was 169.54 ps for the xor2 (point 75) and 114.09 ps for the ao21
+(point 78). Seven points of each cell came within 3%, and the least energy among them chose point 65 of
+the xor2 and point 73 of the ao21. L1 gave the same lone delays, energies and leakages as Z1 on the cells
+extracted from the two commits. The kit's column is a kit cell followed by ``inv_1`` for the second rail
+(K1). The kit cell drives 9.5 fF and the inverter's input, the inverter drives 9.5 fF, and the delay is to
+the later rail. Its energy is the Liberty's internal energy, the mean of the rising and the falling
+output, which leaves out the load as ours does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - xor2
+     - Old sizes (Z1, point 32)
+     - Chosen (Z1, point 65)
+     - ``xor2_1`` + ``inv_1`` (K1)
+   * - Tree
+     - svt
+     - lvt
+     -
+   * - Pull-ups, output n, output p (um)
+     - 0.84, 0.74, 0.84
+     - 0.64, 0.52, 0.84
+     -
+   * - In-context delay (ps)
+     - 213.42
+     - 172.87
+     -
+   * - Lone delay (ps)
+     - 315.45
+     - 306.61
+     - 292.09
+   * - Energy (fJ)
+     - 55.97
+     - 44.75
+     - 22.48
+   * - Leakage at tt (nW)
+     - 0.785
+     - 0.6095
+     - 0.2332
+   * - Flip at sf, -40 and 125 C (ps)
+     - 367.69, 390.16
+     - 394.69, 378.32
+     -
+   * - Flip at fs, -40 and 125 C (ps)
+     - 425.18, 515.43
+     - 379.68, 423.51
+     -
+   * - Quiescent at sf, 125 C (nA)
+     - 9.173
+     - 8.899
+     -
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - ao21
+     - Old sizes (Z1, point 32)
+     - Chosen (Z1, point 73)
+     - ``a21o_1`` + ``inv_1`` (K1)
+   * - Tree
+     - svt
+     - lvt
+     -
+   * - Pull-ups, output n, output p (um)
+     - 0.84, 0.74, 0.84
+     - 0.84, 0.52, 0.64
+     -
+   * - In-context delay (ps)
+     - 135.43
+     - 117.34
+     -
+   * - Lone delay (ps)
+     - 272.55
+     - 250.39
+     - 234.74
+   * - Energy (fJ)
+     - 56.53
+     - 49.12
+     - 23.47
+   * - Leakage at tt (nW)
+     - 0.7766
+     - 0.5957
+     - 0.4225
+   * - Flip at sf, -40 and 125 C (ps)
+     - 316.23, 340.56
+     - 338.60, 310.95
+     -
+   * - Flip at fs, -40 and 125 C (ps)
+     - 366.01, 442.07
+     - 318.28, 373.33
+     -
+   * - Quiescent at sf, 125 C (nA)
+     - 9.084
+     - 8.292
+     -
+
+The chosen xor2 has 19.0% less in-context delay than the old sizes and 20.0% less energy, and the ao21
+13.4% and 13.1% less. The old xor2 would not have been eligible, as its flip at fs and 125 C
+(515.43 ps) is over 480 ps, though within the row's 600 ps. Against the kit, the chosen xor2's lone delay
+is 5.0% longer than ``xor2_1`` with ``inv_1`` and the ao21's 6.7% longer than ``a21o_1`` with ``inv_1``,
+at 1.99 and 2.09 times their energy and 2.6 and 1.4 times their leakage. At the old sizes they were 8.0%
+and 16.1% longer, at 2.49 and 2.41 times the energy. For one rail alone the kit's ``xor2_1`` takes
+176.45 ps and ``a21o_1`` 151.09 ps (K1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - s2d
+     - Old sizes (Z1, point 7)
+     - Chosen (Z1, point 112)
+     - ``buf_1`` + ``inv_1`` (K1)
+   * - First stage, n/p (um)
+     - 0.42/0.42
+     - 0.52/0.84
+     -
+   * - Pass gate, n/p (um)
+     - 0.42/0.42
+     - 0.42/0.42
+     -
+   * - Output n, output p (um)
+     - 1.10, 0.96
+     - 0.84, 1.0
+     -
+   * - Skew at tt and ss (ps)
+     - 30.78, 48.28
+     - 6.86, 10.12
+     -
+   * - Worst delay at tt and ss (ps)
+     - 129.25, 185.72
+     - 97.78, 143.85
+     -
+   * - Lone delay (ps, L1)
+     - 139.80
+     - 121.52
+     - 163.02
+
+The worst delays are the skew bench's (50 ps ramp, 5 fF). The lone delay is the slower output at the lone
+bench's slew and load, where the chosen s2d gives both rails 25% sooner than ``buf_1`` followed by
+``inv_1``. The kit's ``buf_1`` alone takes 86.31 ps. The chosen s2d's output inverters are 1.84 um of gate
+each, 1.35 times the first stage's 1.36 um rather than e. The s2d drives two DCVS inputs, a few
+femtofarads, and at such a load the least delay of the whole grid lies at this smaller step. Note that
+it sits on the grid's edge in both output devices, at the least output nfet and the widest pfet of one
+finger.
+
+Findings
+~~~~~~~~
+
+All from Z1.
+
+* The lvt tree won both DCVS cells. Every eligible point within 3% of the least in-context delay has one,
+  and the best eligible svt points reached only 194.05 ps (xor2) and 128.14 ps (ao21) against 169.54
+  and 114.09 ps.
+* The pull-ups set the flip window. With 0.42 um pull-ups every xor2 point misses 480 ps at sf and
+  -40 C (534.49 to 567.50 ps on the svt tree, 513.40 to 546.89 ps on the lvt), while the ao21 misses
+  there at one point only (484.82 ps). On the svt tree wide pull-ups miss at fs and 125 C: every xor2
+  point with 0.84 or 1.0 um (500.44 to 620.77 ps) and every ao21 point with 1.0 um (487.81 to
+  527.62 ps). No lvt point misses at fs.
+* No point came near the quiescent limit. The most was 15.21 nA.
+* The lone and the in-context delay point different ways (DR25). The xor2's least lone arc, 270.16 ps
+  (point 79, output nfets 1.0 and pfets 0.64 um), took 200.04 ps in context, while its least in-context
+  delay, 169.54 ps (point 75, nfets 0.52 and pfets 1.0 um), had a lone arc of 300.52 ps. The sweep
+  chooses on the in-context delay and reports the lone arc beside it.
+* In the extracted netlists the xor2's jumpered inner nodes a0 and a1 are 270 to 276 ohms, and the
+  ao21's m2 is 270 to 275 ohms and m1 47 ohms. A tree source to VGND is 175 to 184 ohms in the xor2 and
+  159 to 170 ohms in the ao21. n1 and n2 are 980 to 1460 ohms between their farthest device terminals,
+  some of which are gates, so that path runs through gate poly. Each jumper has a second mcon at one end
+  where the next track is free (DR26). A second mcon on a tree source would need met1 across the tracks
+  where the jumpers run, so none is drawn (``plan:placer:tree_source_mcons`` in ``signoff/pending``).
+
+The widened pull-up fault
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/faults/xor2_wide_pullup.patch`` widens the chosen xor2's pull-ups until ``flip_xor2`` fails at
+both temperatures (DR21). That takes more width than one pfet finger of 1.0 um, so the patch draws each
+pull-up as three fingers of 0.76 um in the CDL and the placement file, and the cell grows to 19 sites. We
+set the width from one-off flip runs at sf and 1.62 V on the extracted cell, with its other devices at the
+chosen sizes, on 2026-12-20 and not kept. Three fingers of 0.70 um passed at -40 C (563.04 ps), 0.72 um
+failed there by only 3.25 ps (603.25 ps), and 0.76 um gave 720.37 ps at -40 C and 1205.96 ps at 125 C.
+S2 found the fault caught by ``spec:flip_xor2`` at 720.36 ps (-40 C) and 1205.95 ps (125 C).
+
+Every point
+~~~~~~~~~~~
+
+The tables below are written by
+``python3 -m itasc.sizing --choose build/sizing --rst doc/sizing_points.rst`` from the CSVs of Z1, with
+each point's verdict under the rule above. Their Chain column is the in-context delay and Lone the lone
+delay.
+
+.. include:: sizing_points.rst
 
 Cross-checks
 ------------
@@ -279,10 +630,22 @@ Cross-checks
 sf and 125 C with a second transient in the same deck, at a largest step of 0.5 ps, measured by ngspice's
 own meas statements (the pair's crossing, and each output's last crossing of its band's edge). The test
 holds every transition to 2%, which catches a factor of 2 or a swapped edge. A run of the test's deck on
-2026-12-20 the two methods gave 388.44 and 388.43 ps for the worst transition, and no transition differed
-by more than 0.02 ps. The schematic sweeps make the same comparison on every run (``doc/cells.rst``). For
-the skew bench, a one-off run on 2026-12-20, not kept, measured the extracted s2d at 2, 1 and 0.5 ps steps
-with meas statements beside the bench's own reading, and no delay or skew moved by more than 0.02 ps.
+2026-12-20, at the old sizes (commit ``23ad02f``), gave 388.44 and 388.43 ps for the worst transition by
+the two methods, and no transition differed by more than 0.02 ps. The schematic sweeps make the same
+comparison on every run (``doc/cells.rst``). For the skew bench, a one-off run on 2026-12-20 at the old
+sizes, not kept, measured the extracted s2d at 2, 1 and 0.5 ps steps with meas statements beside the
+bench's own reading, and no delay or skew moved by more than 0.02 ps.
+
+``tests/test_lone_crosscheck.py`` does the same for the lone bench. It runs the extracted xor2 at tt with
+a second transient at a 1 ps step, where meas statements time each output from the switching input at 50%
+and integrate the supply current, and holds the worst delay, the worst arc's energy and the mean energy
+to 2%. In C1 the bench gave the xor2's worst delay as 306.61 ps (the sweep's figure for point 65) against
+306.63 ps from meas, and the worst arc's energy (B rises, A = 1) as 59.674 against 59.677 fJ.
+
+The sweep runs its benches through our own setup on its own extraction, and sign-off through its
+extraction and model header. For the chosen points they agree to the last digit. M2 gave the xor2 after
+an xor2 as 172.87 ps at tt, every flip and quiescent figure of the xor2 and the ao21 in the tables above,
+and the s2d's skews of 6.86 and 10.12 ps and its worst delays of 97.78 and 143.85 ps, as Z1 did.
 
 Time
 ----
@@ -291,5 +654,11 @@ In a CI run of ``.ci/run`` on a clean clone of commit ``935c9f3``, pinned to two
 sign-off took 69 s, of which the spec check took 60 s, against 28 s for the whole of sign-off in the
 same kind of run on commit ``aac7beb``, before the benches. The flip bench is the bulk, at about 20 s of
 one core for each corner and temperature. ``tests/test_flip_crosscheck.py`` adds about 35 s to pytest
-(57 s against 20 s). ``make margin`` took 5 min 6 s on all eight cores of this machine, most of it in
-the chain bench.
+(57 s against 20 s). ``make margin`` on the code of commit ``2dbf1bf`` took 5 min 6 s on all eight cores
+of this machine, most of it in the chain bench.
+
+The sizing sweep (Z1) took 82.8 min on 7 workers of this machine. A DCVS point took 126 to 310 s of one
+core (a median of 169 s for the xor2 and 150 s for the ao21), and an s2d point 20 to 30 s. ``make
+margin`` (M2) took 6 min 8 s, about 4 min of it in the chain bench by the times its outputs were written.
+S2 ran beside it on the same machine for its first minute and a half, and L1 for part of it, so that time
+is not a clean comparison with the 5 min 6 s above.

@@ -22,13 +22,13 @@ compares with a fresh build.
 Sign-off runs the margin benches (`flip`, `quiescent` and `skew`) on the extracted cells as command benches
 of `python3 -m itasc.margin`. `make margin` runs them again at each corner with `signoff sim`, together with
 the `chain` bench, which has no row and so is left out of `signoff run`, and the quiescent current at ff.
-It takes about ten minutes and writes its output under `build/margin/`, from which `doc/margin.rst` takes
+It takes about six minutes and writes its output under `build/margin/`, from which `doc/margin.rst` takes
 its figures.
 
 `make sizing` sweeps the sizes of the xor2, the ao21 and the s2d on their extracted netlists (tree device,
 pull-ups and output inverters, or the s2d's stages), one point a core, and `build/venv/bin/python -m
 itasc.sizing --choose build/sizing` picks each cell's point from the sweep's tables. It is run on demand,
-not in CI, and takes about two hours on seven cores.
+not in CI, and took 83 minutes on seven cores (run Z1 in `doc/margin.rst`).
 
 ## Tools
 
