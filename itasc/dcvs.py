@@ -200,6 +200,12 @@ def copies(entries, start=1):
     return made
 
 
+def flip_copies(setup, names):
+    """A copy of each named cell for each of its transitions that flip the outputs, with the netlist's pins."""
+    return copies((name, check_ports(spice.cell_ports(setup, name), name, "netlist"), case)
+                  for name in names for case in cases(name) if case.flips)
+
+
 def source(first, last, vdd, hold=HOLD, ramp=RAMP):
     """An input at first (0 or 1) that ramps to last after hold, or stays."""
     a, b = first * vdd, last * vdd
@@ -235,21 +241,24 @@ def measures(copy, vdd, hold=HOLD, after=AFTER):
     return lines
 
 
-def deck(title, lines, made, vdd, step=STEP, quiescent=True, check_step=None):
+def deck(title, lines, made, vdd, step=STEP, quiescent=True, check_step=None, ramp=RAMP, load=LOAD,
+         supply=False, meas=measures):
     """A deck of transition copies: the operating point's supply currents into quiescent.txt, a transient
-    whose vectors go into one table a copy, and with check_step a second transient at that step measured
-    by meas statements into meas.txt."""
+    whose vectors (and with supply each copy's supply current) go into one table a copy, and with
+    check_step a second transient at that step measured by meas(copy, vdd) statements into meas.txt."""
     body = [title, *lines]
     for copy in made:
-        body += copy_lines(copy, vdd)
+        body += copy_lines(copy, vdd, load=load, ramp=ramp)
     commands = []
     if quiescent:
         commands += ["op", f"print {' '.join(copy.supply for copy in made)} > quiescent.txt"]
     stop = HOLD + AFTER
     commands.append(f"tran {step:g} {stop:g} 0 {step:g}")
-    commands += [f"wrdata {copy.table} {' '.join(copy.vectors)}" for copy in made]
+    for copy in made:
+        vectors = [*copy.vectors, copy.supply] if supply else copy.vectors
+        commands.append(f"wrdata {copy.table} {' '.join(vectors)}")
     if check_step:
-        statements = [line for copy in made for line in measures(copy, vdd)]
+        statements = [line for copy in made for line in meas(copy, vdd)]
         commands.append(f"tran {check_step:g} {stop:g} 0 {check_step:g}")
         commands += statements
         commands.append(f"print {' '.join(line.split()[2] for line in statements)} > meas.txt")
@@ -345,18 +354,38 @@ def quiescent(folder, made):
     return currents
 
 
-def meas_results(folder, made, vdd):
-    """{copy name: flip time in s, or peak in V if its outputs hold} from the run's meas statements."""
+def held_currents(setup, names, bench, what):
+    """{copy: supply current in A, positive into the cell} of each named cell held at each of its legal
+    input states, from an operating point run in the setup's folder under bench."""
+    made = copies((name, check_ports(spice.cell_ports(setup, name), name, "netlist"), state)
+                  for name in names for state in states(name))
+    folder = setup.folder / bench
+    title = f"DCVS {what} of {', '.join(names)} at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
+    spice.run(folder, op_deck(title, setup.lines, made, setup.vdd))
+    return quiescent(folder, made)
+
+
+def meas_values(folder, made, vdd, meas=measures, error=DcvsError):
+    """{copy: [value of each of its meas(copy, vdd) statements, in order]} from the run's meas.txt."""
     path = Path(folder) / "meas.txt"
     found = flip.read_print(path, f"{Path(folder).name}: meas")
-    figures = {}
+    values = {}
     for copy in made:
-        names = [line.split()[2] for line in measures(copy, vdd)]
+        names = [line.split()[2] for line in meas(copy, vdd)]
         if missing := [name for name in names if name not in found]:
-            raise DcvsError(f"{copy.name}: {path} gives no {', '.join(missing)}")
+            raise error(f"{copy.name}: {path} gives no {', '.join(missing)}")
+        values[copy] = [found[name] for name in names]
+    return values
+
+
+def meas_results(folder, made, vdd):
+    """{copy name: flip time in s, or peak in V if its outputs hold} from the run's meas statements."""
+    figures = {}
+    for copy, values in meas_values(folder, made, vdd).items():
         if copy.case.flips:
-            figures[copy.name] = max(found[names[1]], found[names[2]]) - found[names[0]]
+            cross, settled_x, settled_x_n = values
+            figures[copy.name] = max(settled_x, settled_x_n) - cross
         else:
             rails = [share * vdd for _, share in copy.rails for _ in range(2)]
-            figures[copy.name] = max(abs(found[name] - rail) for name, rail in zip(names, rails))
+            figures[copy.name] = max(abs(value - rail) for value, rail in zip(values, rails))
     return figures

@@ -3,7 +3,6 @@
 import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 from itasc import dcvs, flip, skew, spice
 
@@ -37,12 +36,6 @@ class Leakage:
     worst: tuple             # (state, W), the largest
 
 
-def arcs(setup, names):
-    """A copy of each named DCVS cell for each of its transitions that flip the outputs."""
-    return dcvs.copies((name, dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist"), case)
-                       for name in names for case in dcvs.cases(name) if case.flips)
-
-
 def femtofarads(farads):
     return f"{farads * 1e15:g}f"
 
@@ -61,17 +54,8 @@ def measures(copy, vdd, hold=dcvs.HOLD, stop=STOP):
 def deck(title, lines, made, vdd, step=dcvs.STEP, check_step=None, ramp=RAMP, load=LOAD):
     """A transient of the copies whose inputs, outputs and supply current go into one table a copy, and
     with check_step a second transient at that step measured by meas statements into meas.txt."""
-    body = [title, *lines]
-    for copy in made:
-        body += dcvs.copy_lines(copy, vdd, load=femtofarads(load), ramp=ramp)
-    commands = [f"tran {step:g} {STOP:g} 0 {step:g}"]
-    commands += [f"wrdata {copy.table} {' '.join(copy.vectors)} {copy.supply}" for copy in made]
-    if check_step:
-        statements = [line for copy in made for line in measures(copy, vdd)]
-        commands.append(f"tran {check_step:g} {STOP:g} 0 {check_step:g}")
-        commands += statements
-        commands.append(f"print {' '.join(line.split()[2] for line in statements)} > meas.txt")
-    return "\n".join([*body, *spice.control(*commands), ".end", ""])
+    return dcvs.deck(title, lines, made, vdd, step, quiescent=False, check_step=check_step, ramp=ramp,
+                     load=femtofarads(load), supply=True, meas=measures)
 
 
 def integral(time, values, start, what):
@@ -126,15 +110,10 @@ def summary(measured):
 
 def meas_results(folder, made, vdd, load=LOAD):
     """{copy name: Arc} from the run's meas statements."""
-    path = Path(folder) / "meas.txt"
-    found = flip.read_print(path, f"{Path(folder).name}: meas")
     results = {}
-    for copy in made:
-        names = [line.split()[2] for line in measures(copy, vdd)]
-        if missing := [name for name in names if name not in found]:
-            raise LoneError(f"{copy.name}: {path} gives no {', '.join(missing)}")
-        delays = dict(zip(dcvs.OUTPUTS, (found[name] for name in names[:2])))
-        results[copy.name] = Arc(delays, -vdd * found[names[2]] - load * vdd ** 2)
+    for copy, values in dcvs.meas_values(folder, made, vdd, meas=measures, error=LoneError).items():
+        delays = dict(zip(dcvs.OUTPUTS, values[:2]))
+        results[copy.name] = Arc(delays, -vdd * values[2] - load * vdd ** 2)
     return results
 
 
@@ -147,7 +126,7 @@ def lone_bench(setup, names, out=print, jobs=None, check_step=None):
     dcvs_CELL_fj. Each cell runs in its own deck. A cell with an arc that never settles prints neither
     figure and is left out of the results, only a note names the arc. With check_step each deck runs a
     second transient at that step, measured by meas statements into its meas.txt."""
-    made = arcs(setup, names)
+    made = dcvs.flip_copies(setup, names)
     groups = {name: [copy for copy in made if copy.cell == name] for name in names}
 
     def simulate(name):
@@ -204,12 +183,7 @@ def s2d_bench(setup, names, out=print):
 def leakage_bench(setup, names, out=print):
     """The mean supply power of each named DCVS cell at the operating point over its legal input states,
     as dcvs_CELL_leak_nw."""
-    made = dcvs.copies((name, dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist"), state)
-                       for name in names for state in dcvs.states(name))
-    folder = setup.folder / "leakage"
-    title = f"DCVS leakage of {', '.join(names)} at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
-    spice.run(folder, dcvs.op_deck(title, setup.lines, made, setup.vdd))
-    currents = dcvs.quiescent(folder, made)
+    currents = dcvs.held_currents(setup, names, "leakage", "leakage")
 
     results = {}
     for name in names:

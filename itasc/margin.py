@@ -17,17 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "signoff" / "itasc" / "netlists"
 
 
-def flip_copies(setup, names):
-    """A copy of each named DCVS cell for each of its transitions that flip X."""
-    return dcvs.copies((name, dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist"), case)
-                       for name in names for case in dcvs.cases(name) if case.flips)
-
-
 def flip_bench(setup, names, out=print, check_step=None):
     """The worst flip of each named DCVS cell over its transitions that flip X, as dcvs_CELL_ps. A cell
     with a transition that never settles prints no figure, only a note naming it. With check_step the
     deck runs a second transient at that step, measured by meas statements into flip/meas.txt."""
-    made = flip_copies(setup, names)
+    made = dcvs.flip_copies(setup, names)
     folder = setup.folder / "flip"
     title = f"DCVS flip of {', '.join(names)} at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
     spice.run(folder, dcvs.deck(title, setup.lines, made, setup.vdd, quiescent=False, check_step=check_step))
@@ -47,12 +41,7 @@ def flip_bench(setup, names, out=print, check_step=None):
 def quiescent_bench(setup, names, out=print):
     """The largest supply current of each named DCVS cell at the operating point, over its legal input
     states, as dcvs_CELL_na."""
-    made = dcvs.copies((name, dcvs.check_ports(spice.cell_ports(setup, name), name, "netlist"), state)
-                       for name in names for state in dcvs.states(name))
-    folder = setup.folder / "quiescent"
-    title = f"DCVS quiescent current of {', '.join(names)} at {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C"
-    spice.run(folder, dcvs.op_deck(title, setup.lines, made, setup.vdd))
-    currents = dcvs.quiescent(folder, made)
+    currents = dcvs.held_currents(setup, names, "quiescent", "quiescent current")
     for name in names:
         short = dcvs.cell(name).short
         copy, current = max(((copy, current) for copy, current in currents.items() if copy.cell == name),

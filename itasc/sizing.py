@@ -192,21 +192,14 @@ def edit_cdl(text, cell, edits):
     """The CDL text with the model and W of each device of edits {device: (model or None, W in um)} set
     on its line in cell's subcircuit."""
     lines = text.splitlines(keepends=True)
-    inside, done = False, set()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
+    done = set()
+    for index, words in spice.subckt_body(lines, cell):
+        if words[0] not in edits:
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and words[0] in edits:
-            if words[0] in done:
-                raise SizingError(f"{cell}: {words[0]} is in the CDL twice")
-            lines[index] = edit_line(line, *edits[words[0]], f"{cell}: {words[0]}")
-            done.add(words[0])
+        if words[0] in done:
+            raise SizingError(f"{cell}: {words[0]} is in the CDL twice")
+        lines[index] = edit_line(lines[index], *edits[words[0]], f"{cell}: {words[0]}")
+        done.add(words[0])
     if missing := sorted(set(edits) - done):
         raise SizingError(f"{cell}: the CDL has no device {', '.join(missing)}")
     return "".join(lines)
@@ -222,17 +215,9 @@ def widths_by_model(pairs):
 
 def extracted(path, cell):
     """{model: total W in nm} of the fets in cell's extracted subcircuit."""
-    entries, inside = [], False
-    for line in spice.read(path).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword[0] in "xm" and len(words) > 5 and "fet" in words[5]:
+    entries = []
+    for _, words in spice.subckt_body(spice.read(path).splitlines(), cell):
+        if words[0].lower()[0] in "xm" and len(words) > 5 and "fet" in words[5]:
             sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
             try:
                 entries.append((words[5], float(sizes["w"]), int(float(sizes.get("m", "1")))))

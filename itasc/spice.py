@@ -88,6 +88,22 @@ def ports(path, cell):
     raise SpiceError(f"{path} has no subcircuit {cell}")
 
 
+def subckt_body(lines, cell):
+    """(index, words) of each line with words inside cell's subcircuit, from a list of netlist lines."""
+    inside = False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside:
+            yield index, words
+
+
 def cell_ports(setup, cell):
     """The pins of cell's subcircuit from the first of the setup's netlists that holds it."""
     for path in setup.netlists:

@@ -1,10 +1,10 @@
 import copy
 import itertools
-import re
 import shutil
 
 import pytest
 
+from conftest import with_width
 from itasc import cells, placer, record, template
 from itasc.layout import Drawing, LayoutError
 from itasc.placer import PlacementError
@@ -578,14 +578,6 @@ def copied(folder, name, edit=lambda text: text, files=(".cdl", ".toml")):
         else:
             shutil.copy(source, folder)
     return folder
-
-
-def with_width(device, width):
-    def edit(text):
-        edited, count = re.subn(rf"(?m)^({device}\s.*\bW=)\S+", rf"\g<1>{width}", text)
-        assert count == 1, device
-        return edited
-    return edit
 
 
 def draw_copy(t, name, folder):

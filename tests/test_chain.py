@@ -162,11 +162,8 @@ def test_a_chain_of_no_dcvs_cell_fails(tmp_path):
 # drivers
 
 @pytest.fixture
-def silent(tmp_path, monkeypatch):
+def silent(tmp_path, monkeypatch, spinit):
     """A stand-in ngspice that writes no table, so a bench stops after writing its decks."""
-    spinit = tmp_path / "spinit"
-    spinit.write_text("* spinit\n")
-    monkeypatch.setattr(spice, "SPINIT", spinit)
     folder = tmp_path / "bin"
     folder.mkdir()
     (folder / "ngspice").write_text("#!/bin/sh\nexit 0\n")

@@ -1,14 +1,9 @@
 """The flip bench's figure against a second transient at a quarter of the step, measured by ngspice's meas."""
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from itasc import dcvs, margin, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL = "itasc_dcvs_xor2_1"
 
 # The two methods share nothing but the deck's sources and the netlist: the bench reads ngspice's table
@@ -16,28 +11,15 @@ CELL = "itasc_dcvs_xor2_1"
 TOLERANCE = 0.02
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """The xor2 as sign-off extracts it from the built GDS, with wire resistance."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH, so the cell can't be extracted")
-    folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/itasc.toml", CELL, "--to", str(folder),
-                             "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True)
-    path = folder / f"{CELL}.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
-    return path
-
-
-def test_the_worst_flip_agrees_with_meas_at_a_finer_step(netlist, tmp_path):
-    setup = spice.own("sf", 1.62, 125, [netlist], tmp_path)
+def test_the_worst_flip_agrees_with_meas_at_a_finer_step(extracted_xor2, tmp_path):
+    setup = spice.own("sf", 1.62, 125, [extracted_xor2], tmp_path)
     printed = []
     results = margin.flip_bench(setup, [CELL], out=printed.append, check_step=dcvs.CHECK_STEP)
     figures = [line for line in printed if line.startswith("dcvs_xor2_1_ps = ")]
     assert len(figures) == 1, printed
     bench = float(figures[0].split("=")[1]) * 1e-12
 
-    made = margin.flip_copies(setup, [CELL])
+    made = dcvs.flip_copies(setup, [CELL])
     meas = dcvs.meas_results(tmp_path / "flip", made, setup.vdd)
     assert set(meas) == set(results[CELL].figures)
     for name, figure in results[CELL].figures.items():

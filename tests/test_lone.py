@@ -1,10 +1,10 @@
-import re
 from pathlib import Path
 
 import pytest
 
-from itasc import dcvs, flip, lone, margin, spice
-from waves import at, write_table
+from conftest import figures, no_figure
+from itasc import dcvs, flip, lone, spice
+from waves import drop_table, input_waves, table_of, truncate_table, write_quiescent, write_waves
 
 CASES = Path(__file__).resolve().parent / "cases"
 NETLIST = CASES / "lone_cells.spice"
@@ -16,14 +16,6 @@ END = lone.STOP
 DRAWN = 100e-6                                     # A, drawn for PULSE from HOLD unless a test says otherwise
 PULSE = 500 * PS
 KEPT = lone.LOAD * VDD ** 2                        # J, on the rising output's load
-
-# ngspice copies each file the deck writes from here, if it is there
-FAKE = """#!/bin/sh
-for name in $(sed -n -e 's/^wrdata \\([^ ]*\\) .*/\\1/p' -e 's/.*> *\\([^ ]*\\)$/\\1/p' deck.sp); do
-    if [ -f "{prepared}/$name" ]; then cp "{prepared}/$name" .; fi
-done
-exit {code}
-"""
 
 
 def pins(cell):
@@ -53,11 +45,7 @@ def waves(copy, delays=None, miss=0.0, supply=None):
     rail. The cell draws DRAWN for PULSE from HOLD unless supply is given."""
     delays = {"X": 100 * PS, "X_N": 100 * PS, **(delays or {})}
     case = copy.case
-    found = {}
-    for name, first, last in zip(case.inputs, case.first, case.last):
-        edge = {0.0: first * VDD, dcvs.HOLD: first * VDD, dcvs.HOLD + lone.RAMP: last * VDD, END: last * VDD}
-        found[copy.v(name)] = edge
-        found[copy.v(f"{name}_N")] = {t: VDD - v for t, v in edge.items()}
+    found = input_waves(copy, VDD, dcvs.HOLD, lone.RAMP, END)
     for pin, first, last in (("X", case.x_first, case.x_last), ("X_N", 1 - case.x_first, 1 - case.x_last)):
         final = (last + (miss if last == 0 else -miss)) * VDD
         length = 2 * delays[pin] * (1 - miss)
@@ -67,10 +55,7 @@ def waves(copy, delays=None, miss=0.0, supply=None):
 
 
 def write_arc(folder, copy, found):
-    names = [*copy.vectors, copy.supply]
-    times = sorted({t for wave in found.values() for t in wave})
-    return write_table(Path(folder) / copy.table, ["time", *names], [[t, *(at(found[name], t) for name in names)]
-                                                                     for t in times])
+    return write_waves(Path(folder) / copy.table, [*copy.vectors, copy.supply], found)
 
 
 def prepare(folder, names=(XOR2, AO21), **changes):
@@ -84,45 +69,9 @@ def energy(current, time):
     return current * time * VDD - KEPT
 
 
-class Bench:
-    """A stand-in sign-off environment and ngspice, with the outputs that ngspice is to leave."""
-
-    def __init__(self, root, monkeypatch, capsys):
-        self.root, self.monkeypatch, self.capsys = root, monkeypatch, capsys
-        self.prepared = root / "prepared"
-        self.prepared.mkdir()
-        spinit = root / "spinit"
-        spinit.write_text("* spinit\n")
-        monkeypatch.setattr(spice, "SPINIT", spinit)
-        header = root / "header.spice"
-        header.write_text("* models\n")
-        for name, value in {"SIGNOFF_CORNER": "tt_25C_1v80", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "25",
-                            "SIGNOFF_DIR": str(root / "run"), "SIGNOFF_HEADER": str(header),
-                            "SIGNOFF_NETLIST": str(NETLIST)}.items():
-            monkeypatch.setenv(name, value)
-        self.ngspice(0)
-
-    def ngspice(self, code):
-        folder = self.root / "bin"
-        folder.mkdir(exist_ok=True)
-        script = folder / "ngspice"
-        script.write_text(FAKE.format(prepared=self.prepared, code=code))
-        script.chmod(0o755)
-        self.monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-
-    def run(self, *argv):
-        code = margin.main(list(argv))
-        out, err = self.capsys.readouterr()
-        return code, out, err
-
-
 @pytest.fixture
-def bench(tmp_path, monkeypatch, capsys):
-    return Bench(tmp_path, monkeypatch, capsys)
-
-
-def figures(out):
-    return dict(re.findall(r"^(\S+) = (\S+)$", out, re.MULTILINE))
+def bench(signoff_bench):
+    return signoff_bench("tt_25C_1v80", VDD, "25", NETLIST)
 
 
 def notes(out, short):
@@ -257,8 +206,8 @@ def test_the_mean_energy_and_the_largest_arc_in_either_order(bench, larger):
 def test_each_cell_runs_its_own_deck_of_mirrored_17_ps_ramps_into_9_5_ff(bench):
     prepare(bench.prepared)
     assert bench.run("lone", XOR2, AO21)[0] == 0
-    xor2 = (bench.root / "run" / "lone" / "dcvs_xor2_1" / "deck.sp").read_text().splitlines()
-    ao21 = (bench.root / "run" / "lone" / "dcvs_ao21_1" / "deck.sp").read_text().splitlines()
+    xor2 = bench.deck("lone", "dcvs_xor2_1").splitlines()
+    ao21 = bench.deck("lone", "dcvs_ao21_1").splitlines()
     assert xor2[0] == f"DCVS lone arcs of {XOR2} at tt_25C_1v80, 1.8 V, 25 C"
     assert {"Vc1_a c1_a 0 PWL(0 0 1e-10 0 1.28917e-10 1.8)", "Vc1_a_n c1_a_n 0 PWL(0 1.8 1e-10 1.8 1.28917e-10 0)",
             "Cc1_x c1_x 0 9.5f", "Cc1_x_n c1_x_n 0 9.5f"} <= set(xor2)
@@ -305,10 +254,8 @@ def test_meas_that_is_missing_or_garbled_fails(tmp_path, text, message):
 # leakage
 
 def leakage_file(folder, branch):
-    """quiescent.txt from {copy number: branch current in A}, 1 pA into each other copy."""
     made = dcvs.copies((name, pins(name), state) for name in (XOR2, AO21) for state in dcvs.states(name))
-    lines = [f"{copy.supply} = {branch.get(copy.number, -1e-12):.8e}" for copy in made]
-    (folder / "quiescent.txt").write_text("\n".join(lines) + "\n")
+    write_quiescent(folder, made, branch)
 
 
 @pytest.mark.parametrize("larger", [2, 3])
@@ -327,18 +274,6 @@ def test_leakage_is_the_mean_power_over_the_states_and_names_the_largest_in_eith
 
 # failures
 
-def no_figure(out):
-    assert not [line for line in out.splitlines() if not line.startswith("note:")]
-
-
-def table_of(folder, number):
-    return next(folder.glob(f"c{number}_*.txt"))
-
-
-def drop_table(folder):
-    table_of(folder, 3).unlink()
-
-
 def garble_table(folder):
     path = table_of(folder, 3)
     lines = path.read_text().splitlines()
@@ -351,11 +286,6 @@ def drop_supply(folder):
     path.write_text("\n".join(" ".join(line.split()[:-1]) for line in path.read_text().splitlines()) + "\n")
 
 
-def truncate_table(folder):
-    path = table_of(folder, 3)
-    path.write_text(path.read_text().splitlines()[0] + "\n")
-
-
 @pytest.mark.parametrize("spoil, message", [
     (drop_table, "no table"),
     (garble_table, "not finite"),
@@ -365,10 +295,7 @@ def truncate_table(folder):
 def test_a_lone_table_that_is_missing_or_garbled_fails(bench, spoil, message):
     prepare(bench.prepared)
     spoil(bench.prepared)
-    code, out, err = bench.run("lone", XOR2, AO21)
-    assert code == 1
-    assert err.startswith("error: ") and message in err
-    no_figure(out)
+    bench.fails(message, "lone", XOR2, AO21)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -380,10 +307,7 @@ def test_a_lone_table_that_is_missing_or_garbled_fails(bench, spoil, message):
 def test_a_leakage_file_that_is_missing_or_garbled_fails(bench, text, message):
     if text is not None:
         (bench.prepared / "quiescent.txt").write_text(text)
-    code, out, err = bench.run("leakage", XOR2, AO21)
-    assert code == 1
-    assert err.startswith("error: ") and message in err
-    no_figure(out)
+    bench.fails(message, "leakage", XOR2, AO21)
 
 
 @pytest.mark.parametrize("name", ["lone", "leakage"])

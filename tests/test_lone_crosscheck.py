@@ -1,14 +1,9 @@
 """The lone bench's delay and energy against a second transient at half the step, measured by meas."""
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from itasc import lone, spice
+from itasc import dcvs, lone, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 CELL = "itasc_dcvs_xor2_1"
 
 # The bench reads ngspice's table at a 2 ps step, times from the pair's crossing and integrates the supply
@@ -18,21 +13,8 @@ TOLERANCE = 0.02
 CHECK_STEP = 1e-12
 
 
-@pytest.fixture(scope="module")
-def netlist(tmp_path_factory):
-    """The xor2 as sign-off extracts it from the built GDS, with wire resistance."""
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH, so the cell can't be extracted")
-    folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/itasc.toml", CELL, "--to", str(folder),
-                             "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True)
-    path = folder / f"{CELL}.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
-    return path
-
-
-def test_the_worst_delay_and_each_energy_agree_with_meas_at_a_finer_step(netlist, tmp_path):
-    setup = spice.own("tt", 1.8, 25, [netlist], tmp_path)
+def test_the_worst_delay_and_each_energy_agree_with_meas_at_a_finer_step(extracted_xor2, tmp_path):
+    setup = spice.own("tt", 1.8, 25, [extracted_xor2], tmp_path)
     printed = []
     results = lone.lone_bench(setup, [CELL], out=printed.append, check_step=CHECK_STEP)
     figures = dict(line.split(" = ") for line in printed if not line.startswith("note:"))
@@ -40,7 +22,7 @@ def test_the_worst_delay_and_each_energy_agree_with_meas_at_a_finer_step(netlist
     found = results[CELL]
     assert float(figures["dcvs_xor2_1_lone_ps"]) == pytest.approx(found.delay[1] * 1e12, abs=0.01)
 
-    made = lone.arcs(setup, [CELL])
+    made = dcvs.flip_copies(setup, [CELL])
     meas = lone.meas_results(tmp_path / "lone" / "dcvs_xor2_1", made, setup.vdd)
     assert set(meas) == {copy.name for copy in made}
     slowest = max(delay for each in meas.values() for delay in each.delays.values())

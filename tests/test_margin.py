@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import figures, no_figure
 from itasc import dcvs, margin, spice
-from waves import at, write_table
+from waves import drop_table, input_waves, table_of, truncate_table, write_quiescent, write_waves
 
 VDD = 1.62
 PS = 1e-12
@@ -14,13 +15,6 @@ PINS = {
     XOR2: ("A", "A_N", "B", "B_N", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"),
     AO21: ("X_N", "X", "VPWR", "VPB", "VNB", "VGND", "P_N", "P", "G_N", "G", "C_N", "C"),
 }
-# ngspice copies each file the deck writes from here, if it is there
-FAKE = """#!/bin/sh
-for name in $(sed -n -e 's/^wrdata \\([^ ]*\\) .*/\\1/p' -e 's/.*> *\\([^ ]*\\)$/\\1/p' deck.sp); do
-    if [ -f "{prepared}/$name" ]; then cp "{prepared}/$name" .; fi
-done
-exit {code}
-"""
 
 
 def netlist(path, pins=PINS):
@@ -28,55 +22,9 @@ def netlist(path, pins=PINS):
     return path
 
 
-class Bench:
-    """A stand-in sign-off environment and ngspice, with the outputs that ngspice is to leave."""
-
-    def __init__(self, root, monkeypatch, capsys):
-        self.root, self.monkeypatch, self.capsys = root, monkeypatch, capsys
-        self.prepared = root / "prepared"
-        self.prepared.mkdir()
-        spinit = root / "spinit"
-        spinit.write_text("* spinit\n")
-        monkeypatch.setattr(spice, "SPINIT", spinit)
-        header = root / "header.spice"
-        header.write_text("* models\n")
-        self.environ = {
-            "SIGNOFF_CORNER": "sf_125C_1v62",
-            "SIGNOFF_VDD": str(VDD),
-            "SIGNOFF_TEMP": "125",
-            "SIGNOFF_DIR": str(root / "run"),
-            "SIGNOFF_HEADER": str(header),
-            "SIGNOFF_NETLIST": str(netlist(root / "cells.spice")),
-        }
-        for name, value in self.environ.items():
-            monkeypatch.setenv(name, value)
-        self.ngspice(0)
-
-    def ngspice(self, code):
-        folder = self.root / "bin"
-        folder.mkdir(exist_ok=True)
-        script = folder / "ngspice"
-        script.write_text(FAKE.format(prepared=self.prepared, code=code))
-        script.chmod(0o755)
-        self.monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-
-    def run(self, *argv):
-        code = margin.main(list(argv))
-        out, err = self.capsys.readouterr()
-        return code, out, err
-
-    def deck(self, bench):
-        return (self.root / "run" / bench / "deck.sp").read_text()
-
-
 @pytest.fixture
-def bench(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("PATH", "/usr/bin:/bin")
-    return Bench(tmp_path, monkeypatch, capsys)
-
-
-def figures(out):
-    return dict(re.findall(r"^(\S+) = (\S+)$", out, re.MULTILINE))
+def bench(tmp_path, signoff_bench):
+    return signoff_bench("sf_125C_1v62", VDD, "125", netlist(tmp_path / "cells.spice"))
 
 
 # flip
@@ -93,19 +41,13 @@ def flip_tables(folder, settle, miss=None):
     start, end = dcvs.HOLD + dcvs.RAMP / 2, dcvs.HOLD + dcvs.AFTER
     for copy in flip_copies():
         case, key = copy.case, copy.name
-        waves = {}
-        for name, first, last in zip(case.inputs, case.first, case.last):
-            edge = {0.0: first * VDD, dcvs.HOLD: first * VDD, dcvs.HOLD + dcvs.RAMP: last * VDD, end: last * VDD}
-            waves[copy.v(name)] = edge
-            waves[copy.v(f"{name}_N")] = {t: VDD - v for t, v in edge.items()}
+        waves = input_waves(copy, VDD, dcvs.HOLD, dcvs.RAMP, end)
         short = miss.get(key, 0.0) * VDD
         for pin, first, last in (("X", case.x_first, case.x_last), ("X_N", 1 - case.x_first, 1 - case.x_last)):
             final = last * VDD + (short if last == 0 else -short)
             waves[copy.v(pin)] = {0.0: first * VDD, start: first * VDD, start + settle.get(key, 200 * PS): final,
                                   end: final}
-        times = sorted({t for wave in waves.values() for t in wave})
-        write_table(folder / copy.table, ["time", *copy.vectors],
-                    [[t, *(at(waves[name], t) for name in copy.vectors)] for t in times])
+        write_waves(folder / copy.table, copy.vectors, waves)
 
 
 @pytest.mark.parametrize("miss, settles", [(0.0999, True), (0.1001, False)])
@@ -158,9 +100,7 @@ def quiescent_copies():
 
 
 def quiescent_file(folder, branch):
-    """quiescent.txt as ngspice prints it, from {copy number: branch current in A}, 1e-12 A into each other."""
-    lines = [f"{copy.supply} = {branch.get(copy.number, -1e-12):.8e}" for copy in quiescent_copies()]
-    (folder / "quiescent.txt").write_text("\n".join(lines) + "\n")
+    write_quiescent(folder, quiescent_copies(), branch)
 
 
 @pytest.mark.parametrize("larger", [2, 3])
@@ -185,24 +125,11 @@ def test_a_cell_that_gives_current_back_prints_it_negative(bench):
 
 # failures
 
-def no_figure(out):
-    assert not [line for line in out.splitlines() if not line.startswith("note:")]
-
-
-def drop_table(folder):
-    next(folder.glob("c3_*.txt")).unlink()
-
-
 def garble_table(folder):
-    path = next(folder.glob("c3_*.txt"))
+    path = table_of(folder, 3)
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace(lines[5].split()[2], "nan")
     path.write_text("\n".join(lines) + "\n")
-
-
-def truncate_table(folder):
-    path = next(folder.glob("c3_*.txt"))
-    path.write_text(path.read_text().splitlines()[0] + "\n")
 
 
 @pytest.mark.parametrize("spoil, message", [
@@ -213,10 +140,7 @@ def truncate_table(folder):
 def test_a_flip_table_that_is_missing_or_garbled_fails(bench, spoil, message):
     flip_tables(bench.prepared, {})
     spoil(bench.prepared)
-    code, out, err = bench.run("flip", XOR2, AO21)
-    assert code == 1
-    assert err.startswith("error: ") and message in err
-    no_figure(out)
+    bench.fails(message, "flip", XOR2, AO21)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -229,10 +153,7 @@ def test_a_flip_table_that_is_missing_or_garbled_fails(bench, spoil, message):
 def test_a_quiescent_file_that_is_missing_or_garbled_fails(bench, text, message):
     if text is not None:
         (bench.prepared / "quiescent.txt").write_text(text)
-    code, out, err = bench.run("quiescent", XOR2, AO21)
-    assert code == 1
-    assert err.startswith("error: ") and message in err
-    no_figure(out)
+    bench.fails(message, "quiescent", XOR2, AO21)
 
 
 @pytest.mark.parametrize("name", ["flip", "quiescent"])
@@ -261,10 +182,7 @@ def test_a_netlist_that_is_missing_or_differs_from_the_table_fails(bench, name, 
         netlist(path, pins)
     flip_tables(bench.prepared, {})
     quiescent_file(bench.prepared, {})
-    code, out, err = bench.run(name, XOR2, AO21)
-    assert code == 1
-    assert err.startswith("error: ") and message in err
-    no_figure(out)
+    bench.fails(message, name, XOR2, AO21)
 
 
 @pytest.mark.parametrize("variable", spice.SIGNOFF)

@@ -5,6 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from conftest import with_width
 from itasc import cells, pins, placer, record, template
 from itasc.placer import PlacementError
 from itasc.template import half
@@ -36,15 +37,6 @@ def replace(old, new):
 
 def append(extra):
     return lambda text: text + "\n" + extra
-
-
-def with_width(device, width):
-    """Set the W of one device's line, whatever it is now."""
-    def edit(text):
-        edited, count = re.subn(rf"(?m)^({device}\s.*\bW=)\S+", rf"\g<1>{width}", text)
-        assert count == 1, device
-        return edited
-    return edit
 
 
 # The placer's refusals
@@ -759,6 +751,13 @@ def test_lvtn_boxes_nearer_than_lvtn_2_are_merged(rules_with, case):
 
 # lvtn spacing, one grid step short of each rule and exactly at it
 
+def drawn_then_refused(rules_with, case, edit, rule, kept, broken, message):
+    """The lvt case, edited, draws with the rule at kept and is refused with message at broken."""
+    case("lvt", edit, t=template.make(rules_with(rule, kept)))
+    with pytest.raises(PlacementError, match=message):
+        case("lvt", edit, t=template.make(rules_with(rule, broken)))
+
+
 @pytest.mark.parametrize("column, gate", [(1, 2), (6, 7)])
 def test_a_standard_gate_beside_lvtn_keeps_lvtn_3b(rules_with, case, column, gate):
     # MN3 in the next chain to the left of the stack and to the right, its gate 0.63 um from the lvtn
@@ -768,19 +767,16 @@ def test_a_standard_gate_beside_lvtn_keeps_lvtn_3b(rules_with, case, column, gat
     assert dy < 0 and dx == 630
     beside = append(chain("n", column, '["MN3"]', "Y"))
     case("lvt", beside)
-    case("lvt", beside, t=template.make(rules_with("lvtn.space_fet_sd", "0.63")))
-    with pytest.raises(PlacementError, match=f"n gate at boundary {gate} in the source/drain direction "
-                                             f"\\(rule lvtn.space_fet_sd, lvtn.3b\\)"):
-        case("lvt", beside, t=template.make(rules_with("lvtn.space_fet_sd", "0.635")))
+    drawn_then_refused(rules_with, case, beside, "lvtn.space_fet_sd", "0.63", "0.635",
+                       f"n gate at boundary {gate} in the source/drain direction \\(rule lvtn.space_fet_sd, lvtn.3b\\)")
 
 
 @pytest.mark.parametrize("near, far, gate", [(1, 7, 2), (6, 0, 7)])
 def test_the_nearer_of_two_standard_gates_breaks_lvtn_3b(rules_with, case, near, far, gate):
     # MN3 in the next chain on one side, 0.63 um from the lvtn, and MN4 a site further on the other, 1.11 um
     both = append(chain("n", near, '["MN3"]', "Y") + chain("n", far, '["MN4"]', "Y"))
-    case("lvt", both, t=template.make(rules_with("lvtn.space_fet_sd", "0.63")))
-    with pytest.raises(PlacementError, match=f"n gate at boundary {gate} in the source/drain direction"):
-        case("lvt", both, t=template.make(rules_with("lvtn.space_fet_sd", "0.635")))
+    drawn_then_refused(rules_with, case, both, "lvtn.space_fet_sd", "0.63", "0.635",
+                       f"n gate at boundary {gate} in the source/drain direction")
 
 
 @pytest.mark.parametrize("column, gate", [(3, 4), (4, 5), (5, 6), (2, 3)])
@@ -792,10 +788,8 @@ def test_a_standard_gate_above_lvtn_keeps_lvtn_3a(rules_with, case, column, gate
     assert dy == 705 and max(dx, dy) == 705
     above = append(chain("p", column, '["MP0"]', "VPWR"))
     case("lvt", above)
-    case("lvt", above, t=template.make(rules_with("lvtn.space_fet", "0.705")))
-    with pytest.raises(PlacementError, match=f"p gate at boundary {gate}, which it does not cover "
-                                             f"\\(rule lvtn.space_fet, lvtn.3a\\)"):
-        case("lvt", above, t=template.make(rules_with("lvtn.space_fet", "0.71")))
+    drawn_then_refused(rules_with, case, above, "lvtn.space_fet", "0.705", "0.71",
+                       f"p gate at boundary {gate}, which it does not cover \\(rule lvtn.space_fet, lvtn.3a\\)")
 
 
 def test_lvtn_over_a_standard_gate_is_refused(rules_with, case):

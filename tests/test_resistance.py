@@ -45,27 +45,15 @@ def test_worst_rail_pair_in_both_orders(tmp_path):
     assert resistance.connections(path, "tiny")["n1"] == pytest.approx(600)
 
 
-def test_an_open_net_fails(tmp_path):
-    path = edited(tmp_path, "Rw7 m__n0 m__p1 20\nRw8 m__n0 m__p1 20\n", "")
-    with pytest.raises(ResistanceError, match="net m: m__p1 not joined"):
-        resistance.connections(path, "tiny")
-
-
-def test_a_terminal_off_the_network_fails(tmp_path):
-    path = edited(tmp_path, "Rw4 VGND__p1 VGND 50\n", "")
-    with pytest.raises(ResistanceError, match="net VGND: VGND__p1 not joined"):
-        resistance.connections(path, "tiny")
-
-
-def test_a_garbled_value_fails(tmp_path):
-    path = edited(tmp_path, "Rw1 VGND__n0 VGND 300\n", "Rw1 VGND__n0 VGND 3OO\n")
-    with pytest.raises(ResistanceError, match="line 14: expected Rname node node ohms"):
-        resistance.connections(path, "tiny")
-
-
-def test_a_resistor_across_nets_fails(tmp_path):
-    path = edited(tmp_path, "Rw6 m__p0 m__n0 30\n", "Rw6 m__p0 n1__p0 30\n")
-    with pytest.raises(ResistanceError, match="joins net m to net n1"):
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw7 m__n0 m__p1 20\nRw8 m__n0 m__p1 20\n", "", "net m: m__p1 not joined"),
+    ("Rw4 VGND__p1 VGND 50\n", "", "net VGND: VGND__p1 not joined"),
+    ("Rw1 VGND__n0 VGND 300\n", "Rw1 VGND__n0 VGND 3OO\n", "line 14: expected Rname node node ohms"),
+    ("Rw6 m__p0 m__n0 30\n", "Rw6 m__p0 n1__p0 30\n", "joins net m to net n1"),
+], ids=["open net", "terminal off the network", "garbled value", "resistor across nets"])
+def test_a_broken_network_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(ResistanceError, match=message):
         resistance.connections(path, "tiny")
 
 

@@ -28,11 +28,8 @@ def table(path, rise_skew, fall_skew):
 
 
 @pytest.fixture
-def setup(tmp_path, monkeypatch):
+def setup(tmp_path, spinit):
     """A setup at tt with the s2d's pins in a netlist, and a stand-in spinit."""
-    spinit = tmp_path / "spinit"
-    spinit.write_text("* spinit\n")
-    monkeypatch.setattr(spice, "SPINIT", spinit)
     netlist = tmp_path / "itasc_s2d_1.spice"
     netlist.write_text(f".subckt itasc_s2d_1 {PINS}\n.ends\n")
     return spice.Setup("tt_025C_1v80", VDD, 25.0, (".include header.spice",), (netlist,), tmp_path / "runs")

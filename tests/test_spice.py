@@ -9,11 +9,8 @@ from itasc import spice
 
 
 @pytest.fixture
-def fake(tmp_path, monkeypatch):
+def fake(tmp_path, monkeypatch, spinit):
     """A stand-in ngspice on PATH that exits with the given code, and a stand-in spinit."""
-    spinit = tmp_path / "spinit"
-    spinit.write_text("* spinit\n")
-    monkeypatch.setattr(spice, "SPINIT", spinit)
 
     def install(code):
         folder = tmp_path / "bin"
@@ -60,6 +57,12 @@ def test_a_device_carries_junctions_of_its_width():
     line = spice.device("MN0", ("n1", "A", "a0", "VNB"), "sky130_fd_pr__nfet_01v8", 0.84, "0.15")
     assert line == ("XMN0 n1 A a0 VNB sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 "
                     "AD=0.252 AS=0.252 PD=2.28 PS=2.28")
+
+
+def test_the_subcircuit_body_skips_other_cells_and_blank_lines():
+    lines = [".subckt other A", "M1 a b c d nfet", ".ends", "", ".SUBCKT cell A B", "", "* note",
+             "M2 a b c d pfet", ".ENDS cell", "M3 a b c d nfet"]
+    assert list(spice.subckt_body(lines, "cell")) == [(6, ["*", "note"]), (7, ["M2", "a", "b", "c", "d", "pfet"])]
 
 
 # m, the number of fingers
