@@ -284,7 +284,7 @@ def read(path, names):
         raise LibertyError(f"{path}: can't be read ({error})") from None
 
     # Find every cell in one pass. The pattern starts with a literal so that the search stays fast on
-    # the kit's 70 MB file, and a name that only ends in "cell" is skipped by hand.
+    # the kit's 70 MB file, so a match inside a longer word (test_cell) is dropped after it.
     starts = {}
     for match in re.finditer(r'cell\s*\(\s*"?([^"()\s]+)"?\s*\)', text):
         before = text[match.start() - 1] if match.start() else " "
