@@ -662,3 +662,8 @@ core (a median of 169 s for the xor2 and 150 s for the ao21), and an s2d point 2
 margin`` (M2) took 6 min 8 s, about 4 min of it in the chain bench by the times its outputs were written.
 S2 ran beside it on the same machine for its first minute and a half, and L1 for part of it, so that time
 is not a clean comparison with the 5 min 6 s above.
+
+In a CI run of ``.ci/run`` on a clean clone of commit ``55b90ca``, pinned to two cores on 2026-12-20, the
+whole run took 232 s: 85 s of pytest and 127 s of sign-off. The spec check still took 60 s, and the
+faults check took 66 s, most of it in the flip runs of the widened pull-up. The lone bench's cross-check
+(``tests/test_lone_crosscheck.py``) adds about 30 s to pytest.
