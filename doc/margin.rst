@@ -417,8 +417,9 @@ licon.4. Each point gives these figures:
      - tt, and ss at 1.60 V and 100 C
      - The skew bench, its worst skew and its worst delay from A to either output.
 
-The CSVs also give each DCVS point's extracted resistance (the ``r_*_ohm`` columns), from
-``itasc/resistance.py``.
+The table of every point at the end also gives each DCVS point's extracted resistance, from
+``itasc/resistance.py``: from a tree source to VGND, and between the farthest device terminals of each
+jumpered inner node (a0 and a1, or m1 and m2) and of n1 and n2.
 
 A DCVS point is eligible when each of its four flips is at most 480 ps, 80% of the row's limit, and its
 quiescent current at sf is at most 50 nA. Of the eligible points, those within 3% of the least in-context

@@ -608,12 +608,17 @@ def report(cell, rows, layout=grid_table):
     """The cell's choice as a line, then the table of its points, laid out by layout (grid_table, or
     csv_table with its caption bound). Raises SizingError if none is eligible, after the table is made."""
     header, names = TABLES[kind(cell)]
+
+    # each extracted resistance that the sweep wrote, as the CSV names it
+    ohms = [name for name in rows[0].values if name.startswith("r_") and name.endswith("_ohm")] if rows else []
+    header = [*header, *(f"R {name[2:-4].replace('_', ' ')} (ohm)" for name in ohms)]
+    names = [*names, *ohms]
     try:
         chosen, problem = choose(rows, cell), None
     except SizingError as error:
         chosen, problem = None, error
     table = layout([*header, "Verdict"],
-                   [[row.values[name] or "-" for name in names] + [verdict(row, cell, chosen)] for row in rows])
+                   [[row.values.get(name) or "-" for name in names] + [verdict(row, cell, chosen)] for row in rows])
     if problem:
         return str(problem), table, False
     fit = sum(not misses(row, cell) for row in rows)

@@ -271,6 +271,12 @@ def test_the_cases_choose_and_print_a_table(capsys):
     assert rows[1].rstrip(" |").endswith("flip_fs_125_ps over")
     assert rows[2].rstrip(" |").endswith("chosen")
 
+    # the extracted resistances of the DCVS points, blank where the build was refused
+    header = next(line for line in out.splitlines() if "Point" in line and "Tree" in line)
+    assert "| R VGND to tree source (ohm) | R n1 (ohm) |" in header
+    assert [cell.strip() for cell in rows[1].split("|")[-4:-2]] == ["174.8", "991.1"]
+    assert [cell.strip() for cell in rows[0].split("|")[-4:-2]] == ["-", "-"]
+
 
 def test_a_missing_csv_fails(tmp_path, capsys):
     shutil.copy(CASES / "xor2.csv", tmp_path)
