@@ -147,14 +147,21 @@ def no_figure(out):
 
 
 @pytest.fixture(scope="session")
-def extracted_xor2(tmp_path_factory):
-    """The xor2 as sign-off extracts it from the built GDS, with wire resistance."""
-    cell = "itasc_dcvs_xor2_1"
+def extracted_dcvs(tmp_path_factory):
+    """{cell: netlist} of the xor2 and the ao21 as sign-off extracts them from the built GDS, with wire
+    resistance."""
+    cells = ("itasc_dcvs_xor2_1", "itasc_dcvs_ao21_1")
     if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH, so the cell can't be extracted")
+        pytest.fail("signoff is not on PATH, so the cells can't be extracted")
     folder = tmp_path_factory.mktemp("extracted")
-    result = subprocess.run(["signoff", "extract", "signoff/itasc.toml", cell, "--to", str(folder),
+    result = subprocess.run(["signoff", "extract", "signoff/itasc.toml", *cells, "--to", str(folder),
                              "--out", str(folder / "logs")], cwd=ROOT, capture_output=True, text=True)
-    path = folder / f"{cell}.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
-    return path
+    paths = {cell: folder / f"{cell}.spice" for cell in cells}
+    assert result.returncode == 0 and all(path.is_file() for path in paths.values()), \
+        result.stdout + result.stderr
+    return paths
+
+
+@pytest.fixture(scope="session")
+def extracted_xor2(extracted_dcvs):
+    return extracted_dcvs["itasc_dcvs_xor2_1"]
