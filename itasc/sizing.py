@@ -63,27 +63,30 @@ WIDEST = {"nfet": 1.34, "pfet": 1.0}
 TT = ("tt", 1.8, 25)
 FLIPS = {"flip_sf_m40_ps": ("sf", 1.62, -40), "flip_sf_125_ps": ("sf", 1.62, 125),
          "flip_fs_m40_ps": ("fs", 1.62, -40), "flip_fs_125_ps": ("fs", 1.62, 125)}
-QUIESCENT = ("sf", 1.62, 125)
+QUIESCENTS = {"quiescent_sf_na": ("sf", 1.62, 125), "quiescent_fs_na": ("fs", 1.62, 125)}
 SKEWS = {"tt": TT, "ss": ("ss", 1.6, 100)}
 
 # choice
 FLIP_LIMIT = 480.0           # ps, each of the four flips
-QUIESCENT_LIMIT = 50.0       # nA, at sf, 1.62 V, 125 C
+# nA, at 1.62 V and 125 C. At fs the off pfets leak 60 nA even at the grid's narrowest pull-ups and
+# output pfets, so the limit there is a tenth under the row's 100 nA rather than half of it.
+QUIESCENT_LIMITS = {"quiescent_sf_na": 50.0, "quiescent_fs_na": 90.0}
 NEAR = 0.03                  # share of the least in-context delay within which energy decides
 SKEW_LIMIT = 30.0            # ps, at tt and at ss
 
 # CSV columns after the point's number, label and settings
 FIGURES = {
     "dcvs": ("chain_ps", "lone_ps", "energy_fj", "energy_worst_fj", "leakage_mean_nw", "leakage_worst_nw",
-             *FLIPS, "quiescent_na"),
+             *FLIPS, *QUIESCENTS),
     "s2d": ("skew_tt_ps", "delay_tt_ps", "skew_ss_ps", "delay_ss_ps"),
 }
 DESCRIPTIONS = {
-    "dcvs": ("chain_worst", "lone_worst", "energy_worst", "leakage_worst", "quiescent_worst"),
+    "dcvs": ("chain_worst", "lone_worst", "energy_worst", "leakage_worst",
+             *(name.replace("_na", "_worst") for name in QUIESCENTS)),
     "s2d": ("skew_tt_worst", "skew_ss_worst"),
 }
 RULED = {
-    "dcvs": ("chain_ps", "energy_fj", *FLIPS, "quiescent_na"),
+    "dcvs": ("chain_ps", "energy_fj", *FLIPS, *QUIESCENTS),
     "s2d": ("skew_tt_ps", "delay_tt_ps", "skew_ss_ps"),
 }
 
@@ -345,7 +348,7 @@ def measure_dcvs(point, netlist, runs, figures, out):
         figures.scaled("leakage_worst_nw", found[name].worst[1], 1e9)
         figures.row["leakage_worst"] = found[name].worst[0]
 
-    # flip at sf and fs, quiescent current at sf
+    # flip and quiescent current at sf and fs
     for column, (process, vdd, temp) in FLIPS.items():
         what = f"flip at {process}, {temp:g} C"
         found = figures.attempt(what, lambda: margin.flip_bench(own(process, vdd, temp, netlist, runs / "flip"),
@@ -357,12 +360,13 @@ def measure_dcvs(point, netlist, runs, figures, out):
         else:
             figures.ps(column, found[name].worst[1])
 
-    found = figures.attempt("quiescent", lambda: margin.quiescent_bench(own(*QUIESCENT, netlist, runs / "quiescent"),
-                                                                        [name], out))
-    if found is not None:
-        copy, current = max(found.items(), key=lambda item: item[1])
-        figures.scaled("quiescent_na", current, 1e9)
-        figures.row["quiescent_worst"] = dcvs.describe(name, copy.state)
+    for column, (process, vdd, temp) in QUIESCENTS.items():
+        found = figures.attempt(f"quiescent at {process}", lambda: margin.quiescent_bench(
+            own(process, vdd, temp, netlist, runs / "quiescent"), [name], out))
+        if found is not None:
+            copy, current = max(found.items(), key=lambda item: item[1])
+            figures.scaled(column, current, 1e9)
+            figures.row[column.replace("_na", "_worst")] = dcvs.describe(name, copy.state)
 
     # resistance of the tree's connections
     try:
@@ -412,9 +416,9 @@ def progress(row, cell):
                             f"delay {value(f'delay_{label}_ps', ' ps')}" for label in SKEWS)
     else:
         flips = "/".join(value(column, digits=0) for column in FLIPS)
-        quiescent = f"{float(row['quiescent_na']):.3g} nA" if row.get("quiescent_na") else "- nA"
+        quiescent = "/".join(f"{float(row[column]):.3g}" if row.get(column) else "-" for column in QUIESCENTS)
         figures = (f"chain {value('chain_ps', ' ps')}, lone {value('lone_ps', ' ps')}, "
-                   f"{value('energy_fj', ' fJ')}, flips {flips} ps, {quiescent}")
+                   f"{value('energy_fj', ' fJ')}, flips {flips} ps, quiescent {quiescent} nA")
     if not any(row.get(column) for column in FIGURES[kind(cell)]):
         figures = "no figures"
     note = f" [{row['note']}]" if row["note"] else ""
@@ -519,7 +523,8 @@ def misses(row, cell):
     if kind(cell) == "s2d":
         limits = [(f"skew_{label}_ps", SKEW_LIMIT, "ps") for label in SKEWS]
     else:
-        limits = [*((name, FLIP_LIMIT, "ps") for name in FLIPS), ("quiescent_na", QUIESCENT_LIMIT, "nA")]
+        limits = [*((name, FLIP_LIMIT, "ps") for name in FLIPS),
+                  *((name, limit, "nA") for name, limit in QUIESCENT_LIMITS.items())]
     for name, limit, unit in limits:
         value = row.figures[name]
         if value is not None and value > limit:
@@ -539,8 +544,8 @@ def nearest_miss(rows, cell):
 
 
 def choose_dcvs(rows, cell="dcvs"):
-    """Among the points whose four flips are at most FLIP_LIMIT and whose quiescent current is at most
-    QUIESCENT_LIMIT, the one of least energy within NEAR of the least in-context delay."""
+    """Among the points whose four flips are at most FLIP_LIMIT and whose quiescent currents at sf and fs
+    are at most their QUIESCENT_LIMITS, the one of least energy within NEAR of the least in-context delay."""
     fit = [row for row in rows if not misses(row, cell)]
     if not fit:
         raise SizingError(nearest_miss(rows, cell))
@@ -585,8 +590,9 @@ def grid_table(header, rows):
 
 TABLES = {
     "dcvs": (("Point", "Tree", "Pull-up (um)", "Output n (um)", "Output p (um)", "Chain (ps)", "Lone (ps)",
-              "Energy (fJ)", "sf -40 C (ps)", "sf 125 C (ps)", "fs -40 C (ps)", "fs 125 C (ps)", "Quiescent (nA)"),
-             ("point", *DCVS_GRID, "chain_ps", "lone_ps", "energy_fj", *FLIPS, "quiescent_na")),
+              "Energy (fJ)", "sf -40 C (ps)", "sf 125 C (ps)", "fs -40 C (ps)", "fs 125 C (ps)",
+              "Quiescent sf (nA)", "Quiescent fs (nA)"),
+             ("point", *DCVS_GRID, "chain_ps", "lone_ps", "energy_fj", *FLIPS, *QUIESCENTS)),
     "s2d": (("Point", "First stage (um)", "Pass gate (um)", "Output n (um)", "Output p (um)", "Skew tt (ps)",
              "Delay tt (ps)", "Skew ss (ps)", "Delay ss (ps)"),
             ("point", *S2D_GRID, "skew_tt_ps", "delay_tt_ps", "skew_ss_ps", "delay_ss_ps")),

@@ -108,8 +108,9 @@ def test_a_refused_build_is_recorded_and_the_sweep_goes_on(tmp_path, monkeypatch
     assert "MN0 n1 A a0 VNB sky130_fd_pr__nfet_01v8 W=0.84" in written
 
 
-def stand_ins(monkeypatch, never=None):
-    """Benches that give fixed figures, with the flip at the corner never never settling."""
+def stand_ins(monkeypatch, never=None, refused=None):
+    """Benches that give fixed figures, with the flip at the corner never never settling and the quiescent
+    bench failing at the process refused."""
     def chain_bench(setup, names, out, jobs, drivers):
         assert (names, drivers, jobs) == ([XOR2], [XOR2], 1)
         return {(XOR2, XOR2): sizing.chain.Worst(("link", 201.3e-12), ("link", 0.0), ("link", 0.0))}
@@ -128,8 +129,15 @@ def stand_ins(monkeypatch, never=None):
         return {XOR2: Result({"A rises, B = 0": figure}, {}, ())}
 
     def quiescent_bench(setup, names, out):
+        process = setup.corner.split("_")[0]
+        assert (setup.vdd, setup.temp) == (1.62, 125)
+        if process == refused:
+            raise dcvs.DcvsError("ngspice stopped")
+
+        # the worst state is the first copy at sf and the second at fs
         copies = dcvs.copies([(XOR2, (), (0, 1)), (XOR2, (), (1, 1))])
-        return {copies[0]: 9.1e-9, copies[1]: 2e-9}
+        currents = {"sf": (9.1e-9, 2e-9), "fs": (3e-9, 62.4e-9)}[process]
+        return dict(zip(copies, currents))
 
     monkeypatch.setattr(sizing.chain, "chain_bench", chain_bench)
     monkeypatch.setattr(sizing.lone, "lone_bench", lone_bench)
@@ -141,9 +149,9 @@ def stand_ins(monkeypatch, never=None):
     monkeypatch.setattr(sizing.spice, "MODELS", Path(__file__))
 
 
-@pytest.mark.parametrize("never", [None, ("fs", 125)])
-def test_a_flip_that_never_settles_leaves_its_figure_blank_and_the_point_out(tmp_path, monkeypatch, never):
-    stand_ins(monkeypatch, never)
+def measured(tmp_path, monkeypatch, never=None, refused=None):
+    """Point 77 measured on the stand-ins, as its row and as read back from the CSV."""
+    stand_ins(monkeypatch, never, refused)
     netlist = tmp_path / "cell.spice"
     netlist.write_text("* stand-in\n")
     point = sizing.points("xor2")[76]
@@ -151,7 +159,12 @@ def test_a_flip_that_never_settles_leaves_its_figure_blank_and_the_point_out(tmp
     sizing.measure_dcvs(point, netlist, tmp_path / "runs", figures, print)
     row = {**point.columns, **figures.row, "seconds": "94", "note": "; ".join(figures.notes)}
     sizing.append_row(tmp_path / "xor2.csv", row, sizing.columns("xor2"))
-    found = sizing.read_rows(tmp_path / "xor2.csv", "xor2")[0]
+    return row, sizing.read_rows(tmp_path / "xor2.csv", "xor2")[0]
+
+
+@pytest.mark.parametrize("never", [None, ("fs", 125)])
+def test_a_flip_that_never_settles_leaves_its_figure_blank_and_the_point_out(tmp_path, monkeypatch, never):
+    row, found = measured(tmp_path, monkeypatch, never)
     assert found.values["r_VGND_to_tree_source_ohm"] == "174.8"
     if never:
         assert found.figures["flip_fs_125_ps"] is None
@@ -160,15 +173,38 @@ def test_a_flip_that_never_settles_leaves_its_figure_blank_and_the_point_out(tmp
             sizing.choose_dcvs([found])
     else:
         assert sizing.progress(row, "xor2") == ("xor2 lvt pu 0.84 on 0.74 op 0.84: chain 201.3 ps, lone 250.1 ps, "
-                                                "41.2 fJ, flips 380/401/455/470 ps, 9.1 nA (94 s)")
+                                                "41.2 fJ, flips 380/401/455/470 ps, quiescent 9.1/62.4 nA (94 s)")
         assert sizing.choose_dcvs([found]) is found
+
+
+def test_the_quiescent_currents_at_sf_and_fs_land_in_their_own_columns(tmp_path, monkeypatch):
+    row, found = measured(tmp_path, monkeypatch)
+    assert (found.figures["quiescent_sf_na"], found.figures["quiescent_fs_na"]) == (9.1, 62.4)
+    assert (found.values["quiescent_sf_worst"], found.values["quiescent_fs_worst"]) == ("A = 0, B = 1",
+                                                                                        "A = 1, B = 1")
+
+
+@pytest.mark.parametrize("refused, kept, printed", [("sf", "fs", "quiescent -/62.4 nA"),
+                                                    ("fs", "sf", "quiescent 9.1/- nA")])
+def test_a_failed_quiescent_bench_leaves_only_its_corner_blank_and_the_point_out(tmp_path, monkeypatch,
+                                                                                  refused, kept, printed):
+    row, found = measured(tmp_path, monkeypatch, refused=refused)
+    column = f"quiescent_{refused}_na"
+    assert found.figures[column] is None and found.values[f"quiescent_{refused}_worst"] == ""
+    assert found.figures[f"quiescent_{kept}_na"] is not None and found.values[f"quiescent_{kept}_worst"]
+    assert found.note == f"quiescent at {refused}: ngspice stopped"
+    assert f"{printed} [quiescent at {refused}: ngspice stopped] (94 s)" in sizing.progress(row, "xor2")
+    with pytest.raises(sizing.SizingError, match=f"no {column}"):
+        sizing.choose_dcvs([found])
 
 
 # choice
 
-def dcvs_row(number, chain=200.0, energy=40.0, flips=(400.0, 400.0, 400.0, 400.0), quiescent=10.0):
+def dcvs_row(number, chain=200.0, energy=40.0, flips=(400.0, 400.0, 400.0, 400.0), quiescent_sf=10.0,
+             quiescent_fs=10.0):
     figures = dict.fromkeys(sizing.FIGURES["dcvs"], 1.0)
-    figures.update({"chain_ps": chain, "energy_fj": energy, "quiescent_na": quiescent, **dict(zip(FLIPS, flips))})
+    figures.update({"chain_ps": chain, "energy_fj": energy, "quiescent_sf_na": quiescent_sf,
+                    "quiescent_fs_na": quiescent_fs, **dict(zip(FLIPS, flips))})
     return sizing.Row(number, f"point {number}", {"note": ""}, figures)
 
 
@@ -185,14 +221,24 @@ def test_each_flip_of_exactly_the_limit_is_eligible_and_just_over_is_not(index, 
             sizing.choose_dcvs(rows)
 
 
-@pytest.mark.parametrize("quiescent, fits", [(50.0, True), (50.01, False)])
-def test_a_quiescent_current_of_exactly_the_limit_is_eligible_and_just_over_is_not(quiescent, fits):
-    rows = [dcvs_row(1, quiescent=quiescent)]
-    if fits:
+@pytest.mark.parametrize("corner, current, miss", [
+    ("sf", 50.0, None), ("sf", 50.01, "quiescent_sf_na 50.01 nA over 50 nA"),
+    ("fs", 90.0, None), ("fs", 90.01, "quiescent_fs_na 90.01 nA over 90 nA")])
+def test_a_quiescent_current_of_exactly_its_limit_is_eligible_and_just_over_is_not(corner, current, miss):
+    rows = [dcvs_row(1, **{f"quiescent_{corner}": current})]
+    if miss is None:
         assert sizing.choose_dcvs(rows) is rows[0]
     else:
-        with pytest.raises(sizing.SizingError, match="quiescent_na 50.01 nA over 50 nA"):
+        with pytest.raises(sizing.SizingError, match=miss):
             sizing.choose_dcvs(rows)
+
+
+@pytest.mark.parametrize("corner, over, under", [("sf", 50.5, 49.5), ("fs", 90.5, 89.5)])
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_faster_point_over_one_quiescent_limit_loses_in_either_order(order, corner, over, under):
+    rows = [dcvs_row(1, chain=180.0, energy=30.0, **{f"quiescent_{corner}": over}),
+            dcvs_row(2, **{f"quiescent_{corner}": under})]
+    assert sizing.choose_dcvs([rows[index] for index in order]).number == 2
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -224,11 +270,19 @@ def test_a_point_with_a_blank_figure_is_not_eligible(figure):
 
 
 def test_no_eligible_point_names_the_nearest_miss():
-    rows = [dcvs_row(1, flips=(400.0, 400.0, 400.0, 530.0)), dcvs_row(2, quiescent=52.0),
+    rows = [dcvs_row(1, flips=(400.0, 400.0, 400.0, 530.0)), dcvs_row(2, quiescent_sf=52.0),
             dcvs_row(3, chain=None)]
     with pytest.raises(sizing.SizingError, match=r"no eligible point of 3; the nearest miss is point 2, point 2: "
-                                                  r"quiescent_na 52 nA over 50 nA"):
+                                                  r"quiescent_sf_na 52 nA over 50 nA"):
         sizing.choose_dcvs(rows)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_nearest_miss_weighs_each_quiescent_current_against_its_own_limit(order):
+    # 92 nA is 2 % over the fs limit, while 52 nA is 4 % over the sf limit
+    rows = [dcvs_row(1, quiescent_sf=52.0), dcvs_row(2, quiescent_fs=92.0)]
+    with pytest.raises(sizing.SizingError, match="nearest miss is point 2, point 2: quiescent_fs_na 92 nA over 90 nA"):
+        sizing.choose_dcvs([rows[index] for index in order])
 
 
 def s2d_row(number, delay=120.0, skew_tt=20.0, skew_ss=25.0):
@@ -277,6 +331,12 @@ def test_the_cases_choose_and_print_a_table(capsys):
     assert [cell.strip() for cell in rows[1].split("|")[-4:-2]] == ["174.8", "991.1"]
     assert [cell.strip() for cell in rows[0].split("|")[-4:-2]] == ["-", "-"]
 
+    # each corner's quiescent current under its own heading
+    headings = [cell.strip() for cell in header.split("|")]
+    for line, currents in ((rows[1], ("9.173", "63.8")), (rows[2], ("11.3", "78.4"))):
+        cells = [cell.strip() for cell in line.split("|")]
+        assert (cells[headings.index("Quiescent sf (nA)")], cells[headings.index("Quiescent fs (nA)")]) == currents
+
 
 def test_a_missing_csv_fails(tmp_path, capsys):
     shutil.copy(CASES / "xor2.csv", tmp_path)
@@ -293,10 +353,14 @@ def edited(tmp_path, edit):
     return path
 
 
-def drop_column(rows):
-    index = rows[0].index("quiescent_na")
-    for row in rows:
-        del row[index]
+def drop_column(name):
+    def edit(rows):
+        index = rows[0].index(name)
+        for row in rows:
+            del row[index]
+
+    edit.__name__ = f"drop_{name}"
+    return edit
 
 
 def garble(rows):
@@ -316,9 +380,11 @@ def empty(rows):
 
 
 @pytest.mark.parametrize("edit, message", [
-    (drop_column, "no column quiescent_na"),
+    (drop_column("quiescent_sf_na"), "no column quiescent_sf_na$"),
+    (drop_column("quiescent_fs_na"), "no column quiescent_fs_na$"),
+    (drop_column("quiescent_fs_worst"), "no column quiescent_fs_worst$"),
     (garble, "line 3: flip_sf_125_ps '388.44ps' is not a number"),
-    (shorten, "line 4: 26 fields expected"),
+    (shorten, "line 4: 28 fields expected"),
     (repeat, "line 5: point 32 is given twice"),
     (empty, "holds no points")])
 def test_a_garbled_csv_fails(tmp_path, edit, message):
