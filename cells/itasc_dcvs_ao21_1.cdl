@@ -10,8 +10,8 @@ MN3 n2 G_N m2 VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 MN4 m2 P_N VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 MN5 m2 C_N VGND VNB sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15
 * cross-coupled pull-ups
-MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-MP1 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
+MP1 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 * output inverters
 MN6 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.52 L=0.15
 MP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15

@@ -13,7 +13,7 @@ MP0 n1 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 MP1 n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 * output inverters
 MN6 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.52 L=0.15
-MP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+MP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 MN7 X_N n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.52 L=0.15
-MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+MP3 X_N n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=0.64 L=0.15
 .ENDS itasc_dcvs_xor2_1

@@ -61,16 +61,16 @@ second rail, and the s2d is set beside a ``sky130_fd_sc_hs__buf_1`` with an inve
      - X = A ^ B
      - 15
      - 12
-     - 9.04
-     - lvt tree 0.84, pull-ups 0.64, outputs n 0.52, p 0.84
+     - 8.64
+     - lvt tree 0.84, pull-ups 0.64, outputs n 0.52, p 0.64
      - xor2_1 and inv_1
      - 8 + 3
    * - itasc_dcvs_ao21_1
      - X = G | (P & C)
      - 14
      - 12
-     - 9.04
-     - lvt tree 0.84, pull-ups 0.84, outputs n 0.52, p 0.64
+     - 8.64
+     - lvt tree 0.84, pull-ups 0.64, outputs n 0.52, p 0.64
      - a21o_1 and inv_1
      - 7 + 3
 
@@ -274,7 +274,7 @@ itasc_dcvs_xor2_1
 The xor2 is a cross-coupled pfet pair (MP0, MP1) over one shared tree of six nfets, with an output
 inverter on each side of the pair. Node n1 falls when A ^ B is true and drives X through MN6 and MP2, and
 n2 falls when it is false and drives X_N through MN7 and MP3. Every tree nfet is an 0.84 um
-``nfet_01v8_lvt``, the pull-ups are 0.64 um, the output nfets 0.52 um and the output pfets 0.84 um, as the
+``nfet_01v8_lvt``, the pull-ups are 0.64 um, the output nfets 0.52 um and the output pfets 0.64 um, as the
 sizing sweep on the extracted cell chose them (``doc/margin.rst``, Sizing). The lvt tree is drawn under
 lvtn and stands 135 nm higher than a standard chain, so that its lvtn keeps half of lvtn.2 from the row's
 edge.
@@ -395,7 +395,7 @@ whose via1 pad would come closer than 0.14 um to met1 in the cell.
 Size
 ~~~~
 
-The xor2 is 15 sites (7.20 um) wide with 12 devices and 9.04 um of gate width, as built by
+The xor2 is 15 sites (7.20 um) wide with 12 devices and 8.64 um of gate width, as built by
 ``python -m itasc.build`` and counted from the drawn poly over diffusion in ``tests/test_placer.py``. The
 nearest cell of the kit, ``sky130_fd_sc_hs__xor2_1``, is 8 sites in the sky130hs platform's LEF and gives
 one rail. With an ``sky130_fd_sc_hs__inv_1`` for the second rail it is 11 sites.
@@ -471,7 +471,7 @@ and holds the inputs 0.1 ns, at a largest step of 2 ps, as the margin benches do
      - 1082.2
 
 At 0.84 um the worst of the two temperatures is least, 255.2 ps at 125 C, so the pull-ups and output
-pfets are 0.84 um. B switching is always the slower case there (192.3 ps with A switching). Wider
+pfets were drawn at 0.84 um until the sweep on the extracted cell. B switching is always the slower case there (192.3 ps with A switching). Wider
 pull-ups help at -40 C and fight the tree at 125 C, and at 2.0 um the flip passes the 600 ps limit. The supply current at the operating point is 9.2 nA at 125 C
 and 12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um point again in a
 second transient at a step of 0.5 ps with ngspice's own meas statements and got 255.17 ps against
@@ -489,8 +489,8 @@ The ao21 is built like the xor2, with its own two trees. The true tree pulls n1 
 high or through MN1 and MN2 in series when P and C are both high, and the complement tree pulls n2 down
 through MN3 in series with MN4 or MN5 in parallel, that is when G is low and P or C is low. The pull-ups
 and output inverters are those of the xor2. The sizing sweep on the extracted cell chose its own sizes
-(``doc/margin.rst``, Sizing): an lvt tree of 0.84 um, under lvtn, 0.84 um pull-ups, 0.52 um output nfets
-and 0.64 um output pfets.
+(``doc/margin.rst``, Sizing): an lvt tree of 0.84 um, under lvtn, 0.64 um pull-ups, 0.52 um output nfets
+and 0.64 um output pfets, the same sizes as the xor2's.
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +655,7 @@ at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um a
      - 1121.2
 
 At 0.84 um the worst of the two temperatures is least, 243.7 ps at 125 C, with C rising while G = 0 and
-P = 1, where n1 falls through the series pair MN1 and MN2. So the ao21 takes the xor2's 0.84 um. The
+P = 1, where n1 falls through the series pair MN1 and MN2. So the ao21 took the xor2's 0.84 um then. The
 supply current at the operating point is 8.9 to 9.1 nA at 125 C and 7 to 11 pA at -40 C over the eight
 input states. The same run measured the worst figure again in a second transient at a 0.5 ps step with
 meas statements and got 243.71 ps against 243.73 ps from ``itasc/flip.py``. As for the xor2, these are

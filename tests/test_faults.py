@@ -38,6 +38,6 @@ def test_the_wide_pullup_patch_builds_the_fingers_it_claims(tmp_path, committed)
 
     # six 760 nm pull-up gates beside the two output pfets, against two 640 nm ones today
     widths = sorted(width for _, width in pullup_channels(drawing, committed))
-    assert widths == [760] * 6 + [840] * 2
-    assert sorted(width for _, width in pullup_channels(before, committed)) == [640] * 2 + [840] * 2
+    assert widths == [640] * 2 + [760] * 6
+    assert sorted(width for _, width in pullup_channels(before, committed)) == [640] * 4
     assert drawing.width == 19 * committed.site

@@ -425,10 +425,10 @@ def gates(drawing):
 
 def test_the_xor2_draws_the_devices_of_its_schematic(copied):
     # Read from cells/itasc_dcvs_xor2_1.cdl: six tree nfets of 0.84 um, two output nfets of 0.52 um,
-    # two pull-ups of 0.64 um and two output pfets of 0.84 um.
+    # two pull-ups of 0.64 um and two output pfets of 0.64 um.
     widths = gates(copied(XOR2))
-    assert widths == sorted([840] * 6 + [520] * 2 + [640] * 2 + [840] * 2)
-    assert sum(widths) == 6 * 840 + 2 * 520 + 2 * 640 + 2 * 840 == 9040
+    assert widths == sorted([840] * 6 + [520] * 2 + [640] * 2 + [640] * 2)
+    assert sum(widths) == 6 * 840 + 2 * 520 + 2 * 640 + 2 * 640 == 8640
 
 
 @pytest.mark.parametrize("name, widths", [("itasc_inv_1", [740, 1000]), ("itasc_tapvpwrvgnd_1", [])])
@@ -438,11 +438,11 @@ def test_the_inverter_and_the_tap_draw_their_devices(name, widths):
 
 
 def test_the_ao21_draws_the_devices_of_its_schematic(copied):
-    # Read from cells/itasc_dcvs_ao21_1.cdl: two trees of three nfets of 0.84 um, pull-ups of 0.84 um,
+    # Read from cells/itasc_dcvs_ao21_1.cdl: two trees of three nfets of 0.84 um, pull-ups of 0.64 um,
     # output nfets of 0.52 um and output pfets of 0.64 um.
     widths = gates(copied("itasc_dcvs_ao21_1"))
-    assert widths == sorted([840] * 6 + [840] * 2 + [520] * 2 + [640] * 2)
-    assert sum(widths) == 9040
+    assert widths == sorted([840] * 6 + [640] * 2 + [520] * 2 + [640] * 2)
+    assert sum(widths) == 8640
 
 
 def test_the_s2d_draws_the_devices_of_its_schematic(copied):

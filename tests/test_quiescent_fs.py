@@ -2,8 +2,6 @@
 
 import tomllib
 
-import pytest
-
 from itasc import margin, spice
 
 from conftest import ROOT, figures
@@ -23,8 +21,6 @@ def locked(name):
     return row, corners[0]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss own:test:quiescent_fs: both cells draw 101.5 nA "
-                   "at fs and 125 C until they are mended")
 def test_each_cell_draws_at_most_its_rows_limit_at_every_temperature(extracted_dcvs, tmp_path):
     rows = {cell: locked(name) for cell, name in ROWS.items()}
     (corner,) = {corner["name"]: corner for _, corner in rows.values()}.values()
