@@ -31,12 +31,12 @@ First review
        until the cell fails at both temperatures.
      - The ``flip`` bench (``python3 -m itasc.margin flip``) runs in every ``signoff run`` on the
        extracted xor2 and ao21, and ``flip_xor2`` and ``flip_ao21`` pass at both temperatures with the
-       sizes of the sweep (394.69 and 338.60 ps at -40 C, their worse temperature, in run S2 of
+       sizes of the sweep (386.00 and 330.13 ps at -40 C, their worse temperature, in run S3 of
        ``doc/margin.rst``). Its tests are in ``tests/test_margin.py``,
        ``tests/test_dcvs.py`` and ``tests/test_flip.py``, and ``tests/test_flip_crosscheck.py`` compares its
        xor2 figure with meas at a quarter of the step. The xor3 and maj3 rows wait for their cells
        (``itasc:spec:flip_xor3``, ``itasc:spec:flip_maj3``). The sweep on the extracted cells chose 0.64 um
-       pull-ups for the xor2 and 0.84 um for the ao21, and the planted fault widens the xor2's to three
+       pull-ups for both cells, and the planted fault widens the xor2's to three
        fingers of 0.76 um, which sign-off's ``faults`` check finds caught by ``spec:flip_xor2`` at both
        temperatures (see DR19 and DR21). The starting width of the xor2's and the ao21's pull-ups, 0.84 um for both, came from
        schematic sweeps at -40 C and 125 C (``benches/pullup_sweep.py``, figures in ``doc/cells.rst``),
@@ -52,7 +52,7 @@ First review
        ``benches/s2d_skew_sweep.py --cross-check`` (figures in ``doc/cells.rst``). The ``skew`` bench runs
        in every ``signoff run``. On the extracted cell the skew was 30.78 ps at tt and 48.28 ps at ss, and
        once the s2d's stages were sized on the extracted netlist (``make sizing``) it is 6.86 and
-       10.12 ps, so the stretch row is met (run S2 in ``doc/margin.rst``). Tests are in ``tests/test_skew.py`` and
+       10.12 ps, so the stretch row is met (run S3 in ``doc/margin.rst``). Tests are in ``tests/test_skew.py`` and
        ``tests/test_skew_bench.py``. The ``chain`` bench drives each DCVS cell from the s2d
        (``tests/test_chain.py``, figures in ``doc/margin.rst``).
    * - DR3, logic check of the block within the CI budget
@@ -110,8 +110,8 @@ First review
      - Medium
      - Quiescent current is the DC operating point in each legal state.
      - The ``quiescent`` bench runs in every ``signoff run`` at the operating point of each legal state,
-       and ``quiescent_xor2`` and ``quiescent_ao21`` pass (8.899 and 8.292 nA at sf and 125 C, run S2 in
-       ``doc/margin.rst``). Tests are
+       and ``quiescent_xor2`` and ``quiescent_ao21`` pass (6.475 and 5.868 nA at sf and 125 C, run S3 in
+       ``doc/margin.rst``), as do their rows at fs (83.55 and 83.5 nA). Tests are
        in ``tests/test_margin.py``. The xor3 and maj3 rows wait for their cells.
    * - DR10, pair pins on adjacent tracks
      - Pair pins at one x on adjacent met1 tracks cannot both reach met2. The tracks are 0.37 um apart
@@ -284,9 +284,9 @@ Third review: the drawn central cells against outside runs
      - Sizing is judged on the extracted cell, over tree device, pull-ups and output inverters, for
        delay, energy, flip and quiescent current.
      - ``make sizing`` (``itasc/sizing.py``) swept 90 points of the xor2 and of the ao21 and 180 of the
-       s2d on their extracted netlists, on 2026-12-20 (run Z1 in ``doc/margin.rst``, every point in its
+       s2d on their extracted netlists, on 2026-12-20 (run Z2 in ``doc/margin.rst``, every point in its
        table). The xor2 and the ao21 took lvt trees, and their in-context delays at tt fell from 213.42
-       to 172.87 ps and from 135.43 to 117.34 ps, at 20% and 13% less energy. ``tests/test_sizing.py``
+       to 177.83 ps and from 135.43 to 120.32 ps, at 23% less energy for each. ``tests/test_sizing.py``
        holds the choice at each limit and in both orders, and ``tests/test_lone_crosscheck.py``
        measures the lone bench again with meas statements.
    * - DR20, pull-ups and output pfets sized together
@@ -307,7 +307,7 @@ Third review: the drawn central cells against outside runs
      - The patch edits the schematic and the placement file, with the pull-ups as fingers.
      - ``tests/faults/xor2_wide_pullup.patch`` widens the chosen xor2's pull-ups to three fingers of
        0.76 um in its CDL and placement file. Sign-off's ``faults`` check found it caught by
-       ``spec:flip_xor2`` at 720.36 ps (-40 C) and 1205.95 ps (125 C), and
+       ``spec:flip_xor2`` at 795.25 ps (-40 C) and 1241.36 ps (125 C) in run S3, and
        ``tests/test_faults.py`` builds the patched cell and counts its six pull-up gates.
    * - DR22, the kit's sf corner is not the tree's worst
      - In the combined models the corner named sf runs fast nfets and slow pfets. Today's xor2 flips in
@@ -315,8 +315,8 @@ Third review: the drawn central cells against outside runs
      - High
      - The locked specification adds ``fs_125C_1v62`` and a flip row at fs for each DCVS cell.
      - The lock is copied, and the ``flip`` bench runs at ``fs_125C_1v62`` as well. ``flip_xor2_fs`` and
-       ``flip_ao21_fs`` pass, with 423.51 and 373.33 ps at 125 C against 378.32 and 310.95 ps at sf
-       (run S2 in ``doc/margin.rst``). The old sizes gave 505.71 and 438.80 ps at fs, and the lvt trees
+       ``flip_ao21_fs`` pass, with 413.66 and 364.26 ps at 125 C against 369.12 and 322.26 ps at sf
+       (run S3 in ``doc/margin.rst``). The old sizes gave 505.71 and 438.80 ps at fs, and the lvt trees
        that the sizing sweep chose closed most of the gap. The xor3 and maj3 rows wait for their cells.
    * - DR23, a sign flip in the n-well width check went unseen
      - A draw of 10 mutants over the placer, pins, LEF, record and template code left two survivors: the
@@ -355,3 +355,21 @@ Third review: the drawn central cells against outside runs
        connection (a0 and a1 270 to 276 ohms, a tree source to VGND 160 to 185 ohms). A second mcon on a
        tree source needs met1 where the jumpers run, and is not drawn
        (``plan:placer:tree_source_mcons``).
+
+Own runs
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Quiescent current at fs
+     - Both cells drew 101.5 nA at fs, 125 C.
+     - Low
+     - Every pfet 0.64 um.
+     - ``quiescent_xor2_fs``, ``quiescent_ao21_fs``, ``tests/test_quiescent_fs.py`` (83.55 and 83.5 nA, run S3 in ``doc/margin.rst``).

@@ -28,7 +28,7 @@ its figures.
 `make sizing` sweeps the sizes of the xor2, the ao21 and the s2d on their extracted netlists (tree device,
 pull-ups and output inverters, or the s2d's stages), one point a core, and `build/venv/bin/python -m
 itasc.sizing --choose build/sizing` picks each cell's point from the sweep's tables. It is run on demand,
-not in CI, and took 83 minutes on seven cores (run Z1 in `doc/margin.rst`).
+not in CI, and took 68 minutes on seven cores (run Z2 in `doc/margin.rst`).
 
 ## Tools
 
