@@ -470,10 +470,12 @@ and holds the inputs 0.1 ns, at a largest step of 2 ps, as the margin benches do
      - 395.0
      - 1082.2
 
-At 0.84 um the worst of the two temperatures is least, 255.2 ps at 125 C, so the pull-ups and output
-pfets were drawn at 0.84 um until the sweep on the extracted cell. B switching is always the slower case there (192.3 ps with A switching). Wider
-pull-ups help at -40 C and fight the tree at 125 C, and at 2.0 um the flip passes the 600 ps limit. The supply current at the operating point is 9.2 nA at 125 C
-and 12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um point again in a
+At 0.84 um the worst of the two temperatures is least, 255.2 ps at 125 C, so on its schematic the xor2
+favours 0.84 um pull-ups and output pfets, where B switching is always the slower case (192.3 ps with A
+switching). Wider pull-ups help at -40 C and fight the tree at 125 C, and at 2.0 um the flip passes the
+600 ps limit. The cell takes the sizes of the sweep on the extracted cell instead (``doc/margin.rst``,
+Sizing). On the schematic at 0.84 um the supply current at the operating point is 9.2 nA at 125 C and
+12 pA at -40 C, alike in all four input states. The same run measured the 0.84 um point again in a
 second transient at a step of 0.5 ps with ngspice's own meas statements and got 255.17 ps against
 255.21 ps from ``itasc/flip.py``.
 
@@ -655,7 +657,7 @@ at no width did a glitch leave the 10% band (the largest, 7 mV, was at 0.42 um a
      - 1121.2
 
 At 0.84 um the worst of the two temperatures is least, 243.7 ps at 125 C, with C rising while G = 0 and
-P = 1, where n1 falls through the series pair MN1 and MN2. So the ao21 took the xor2's 0.84 um then. The
+P = 1, where n1 falls through the series pair MN1 and MN2, so on its schematic the ao21 too favours 0.84 um. The
 supply current at the operating point is 8.9 to 9.1 nA at 125 C and 7 to 11 pA at -40 C over the eight
 input states. The same run measured the worst figure again in a second transient at a 0.5 ps step with
 meas statements and got 243.71 ps against 243.73 ps from ``itasc/flip.py``. As for the xor2, these are
